@@ -11,7 +11,7 @@ from bedra import spectrum
 
 PERIOD = 100e-9
 DUTY = 0.55
-PREROLL = 27
+PREROLL = 14  # start-up (4 cycles at tt) and latency (6), with 4 cycles to spare
 POINTS = 64
 CYCLES = 31
 TOTAL = PREROLL + POINTS
@@ -20,7 +20,7 @@ RAMP = 100e-9
 RESET_CYCLES = 2
 SETTLED_V = 10e-3  # common-mode band that counts as settled, as in the loops testbench
 STAGES = 8
-LEVELS = ["cells/levels/stage1.sp", "cells/levels/stage2.sp", "cells/levels/stage3.sp", "cells/levels/flash.sp",
+LEVELS = ["cells/levels/stage1.sp", "cells/levels/stage2.sp", "cells/levels/stage3.sp", "cells/levels/flash.sp", "cells/levels/dummy.sp",
           "cells/levels/top.sp", "benches/cosim/correction_cosim.sp"]
 COSIM = "build/rtl/bedra_correction.vvp"
 REFERENCES = {"refp": 0.85, "refn": 0.25, "vcm": 0.55}
@@ -41,6 +41,9 @@ def deck(root, header, netlist, vdd):
         "Bedra whole converter, coherent near-Nyquist sine",
         f'.include "{header}"',
         f'.include "{netlist}"',
+        "* The d_cosim instance makes ngspice cut trtol from 7 to 1, which quadruples the timepoints, so xtrtol",
+        "* restores it. reltol=1e-3 halves the run again. Trapezoidal steps stopped with 'timestep too small'.",
+        ".option method=gear reltol=1e-3 xtrtol=7",
         *[f'.include "{root}/{name}"' for name in LEVELS],
         "",
         "* MACRO",

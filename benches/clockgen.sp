@@ -2,17 +2,19 @@ clockgen bench: two-phase clock generator into estimated stage loads
 
 .include ../cells/clockgen.sp
 
-vsupply vdd 0 {vdd}
+* SUPPLY
+vsupply vdd 0 pwl(0 0 100n {vdd})
 
 * CLOCK SOURCE
-* Three cycles at 55% duty, then three at 45%, through 50 ohm with 100 ps edges
+* Held low through the supply ramp, then three cycles at 55% duty and three at 45%, through 50 ohm
+* with 100 ps edges
 vclk clk_source 0 pwl(
-+ 0n 0 0.1n {vdd} 55n {vdd} 55.1n 0
-+ 100n 0 100.1n {vdd} 155n {vdd} 155.1n 0
++ 0n 0 100n 0 100.1n {vdd} 155n {vdd} 155.1n 0
 + 200n 0 200.1n {vdd} 255n {vdd} 255.1n 0
-+ 300n 0 300.1n {vdd} 345n {vdd} 345.1n 0
++ 300n 0 300.1n {vdd} 355n {vdd} 355.1n 0
 + 400n 0 400.1n {vdd} 445n {vdd} 445.1n 0
-+ 500n 0 500.1n {vdd} 545n {vdd} 545.1n 0)
++ 500n 0 500.1n {vdd} 545n {vdd} 545.1n 0
++ 600n 0 600.1n {vdd} 645n {vdd} 645.1n 0)
 rclk clk_source clk 50
 
 xdut clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 clockgen
@@ -38,69 +40,70 @@ cw_ph1eb ph1eb 0 120f $ wire 1200 um
 cw_ph2e ph2e 0 120f $ wire 1200 um
 cw_ph2eb ph2eb 0 120f $ wire 1200 um
 
-.tran 20p 600n
+* Steps up to 1 ns between edges move no figure by more than 2 ps from a run held to 20 ps.
+.tran 20p 700n 0 1n
 .save v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph2) v(ph2b) v(ph2e) v(ph2eb) i(vsupply)
 
 * Every time is taken at mid-supply except the 10 to 90% edges.
 
 * NON-OVERLAP
-.meas tran gap_ph1_ph2_55 trig v(ph1) val={vdd/2} fall=1 td=200n targ v(ph2) val={vdd/2} rise=1 td=200n
-.meas tran gap_ph1_ph2e_55 trig v(ph1) val={vdd/2} fall=1 td=200n targ v(ph2e) val={vdd/2} rise=1 td=200n
-.meas tran gap_ph1e_ph2_55 trig v(ph1e) val={vdd/2} fall=1 td=200n targ v(ph2) val={vdd/2} rise=1 td=200n
-.meas tran gap_ph1e_ph2e_55 trig v(ph1e) val={vdd/2} fall=1 td=200n targ v(ph2e) val={vdd/2} rise=1 td=200n
-.meas tran gap_ph2_ph1_55 trig v(ph2) val={vdd/2} fall=1 td=200n targ v(ph1) val={vdd/2} rise=1 td=200n
-.meas tran gap_ph2_ph1e_55 trig v(ph2) val={vdd/2} fall=1 td=200n targ v(ph1e) val={vdd/2} rise=1 td=200n
-.meas tran gap_ph2e_ph1_55 trig v(ph2e) val={vdd/2} fall=1 td=200n targ v(ph1) val={vdd/2} rise=1 td=200n
-.meas tran gap_ph2e_ph1e_55 trig v(ph2e) val={vdd/2} fall=1 td=200n targ v(ph1e) val={vdd/2} rise=1 td=200n
-.meas tran gap_ph1_ph2_45 trig v(ph1) val={vdd/2} fall=1 td=500n targ v(ph2) val={vdd/2} rise=1 td=500n
-.meas tran gap_ph1_ph2e_45 trig v(ph1) val={vdd/2} fall=1 td=500n targ v(ph2e) val={vdd/2} rise=1 td=500n
-.meas tran gap_ph1e_ph2_45 trig v(ph1e) val={vdd/2} fall=1 td=500n targ v(ph2) val={vdd/2} rise=1 td=500n
-.meas tran gap_ph1e_ph2e_45 trig v(ph1e) val={vdd/2} fall=1 td=500n targ v(ph2e) val={vdd/2} rise=1 td=500n
-.meas tran gap_ph2_ph1_45 trig v(ph2) val={vdd/2} fall=1 td=500n targ v(ph1) val={vdd/2} rise=1 td=500n
-.meas tran gap_ph2_ph1e_45 trig v(ph2) val={vdd/2} fall=1 td=500n targ v(ph1e) val={vdd/2} rise=1 td=500n
-.meas tran gap_ph2e_ph1_45 trig v(ph2e) val={vdd/2} fall=1 td=500n targ v(ph1) val={vdd/2} rise=1 td=500n
-.meas tran gap_ph2e_ph1e_45 trig v(ph2e) val={vdd/2} fall=1 td=500n targ v(ph1e) val={vdd/2} rise=1 td=500n
+.meas tran gap_ph1_ph2_55 trig v(ph1) val={vdd/2} fall=1 td=300n targ v(ph2) val={vdd/2} rise=1 td=300n
+.meas tran gap_ph1_ph2e_55 trig v(ph1) val={vdd/2} fall=1 td=300n targ v(ph2e) val={vdd/2} rise=1 td=300n
+.meas tran gap_ph1e_ph2_55 trig v(ph1e) val={vdd/2} fall=1 td=300n targ v(ph2) val={vdd/2} rise=1 td=300n
+.meas tran gap_ph1e_ph2e_55 trig v(ph1e) val={vdd/2} fall=1 td=300n targ v(ph2e) val={vdd/2} rise=1 td=300n
+.meas tran gap_ph2_ph1_55 trig v(ph2) val={vdd/2} fall=1 td=300n targ v(ph1) val={vdd/2} rise=1 td=300n
+.meas tran gap_ph2_ph1e_55 trig v(ph2) val={vdd/2} fall=1 td=300n targ v(ph1e) val={vdd/2} rise=1 td=300n
+.meas tran gap_ph2e_ph1_55 trig v(ph2e) val={vdd/2} fall=1 td=300n targ v(ph1) val={vdd/2} rise=1 td=300n
+.meas tran gap_ph2e_ph1e_55 trig v(ph2e) val={vdd/2} fall=1 td=300n targ v(ph1e) val={vdd/2} rise=1 td=300n
+.meas tran gap_ph1_ph2_45 trig v(ph1) val={vdd/2} fall=1 td=600n targ v(ph2) val={vdd/2} rise=1 td=600n
+.meas tran gap_ph1_ph2e_45 trig v(ph1) val={vdd/2} fall=1 td=600n targ v(ph2e) val={vdd/2} rise=1 td=600n
+.meas tran gap_ph1e_ph2_45 trig v(ph1e) val={vdd/2} fall=1 td=600n targ v(ph2) val={vdd/2} rise=1 td=600n
+.meas tran gap_ph1e_ph2e_45 trig v(ph1e) val={vdd/2} fall=1 td=600n targ v(ph2e) val={vdd/2} rise=1 td=600n
+.meas tran gap_ph2_ph1_45 trig v(ph2) val={vdd/2} fall=1 td=600n targ v(ph1) val={vdd/2} rise=1 td=600n
+.meas tran gap_ph2_ph1e_45 trig v(ph2) val={vdd/2} fall=1 td=600n targ v(ph1e) val={vdd/2} rise=1 td=600n
+.meas tran gap_ph2e_ph1_45 trig v(ph2e) val={vdd/2} fall=1 td=600n targ v(ph1) val={vdd/2} rise=1 td=600n
+.meas tran gap_ph2e_ph1e_45 trig v(ph2e) val={vdd/2} fall=1 td=600n targ v(ph1e) val={vdd/2} rise=1 td=600n
 
 * EARLY FALL
-.meas tran early_ph1_55 trig v(ph1e) val={vdd/2} fall=1 td=200n targ v(ph1) val={vdd/2} fall=1 td=200n
-.meas tran early_ph2_55 trig v(ph2e) val={vdd/2} fall=1 td=200n targ v(ph2) val={vdd/2} fall=1 td=200n
-.meas tran early_ph1_45 trig v(ph1e) val={vdd/2} fall=1 td=500n targ v(ph1) val={vdd/2} fall=1 td=500n
-.meas tran early_ph2_45 trig v(ph2e) val={vdd/2} fall=1 td=500n targ v(ph2) val={vdd/2} fall=1 td=500n
+.meas tran early_ph1_55 trig v(ph1e) val={vdd/2} fall=1 td=300n targ v(ph1) val={vdd/2} fall=1 td=300n
+.meas tran early_ph2_55 trig v(ph2e) val={vdd/2} fall=1 td=300n targ v(ph2) val={vdd/2} fall=1 td=300n
+.meas tran early_ph1_45 trig v(ph1e) val={vdd/2} fall=1 td=600n targ v(ph1) val={vdd/2} fall=1 td=600n
+.meas tran early_ph2_45 trig v(ph2e) val={vdd/2} fall=1 td=600n targ v(ph2) val={vdd/2} fall=1 td=600n
 
 * AMPLIFICATION WINDOW
-.meas tran window_ph2_55 trig v(ph2) val={vdd/2} rise=1 td=200n targ v(ph2e) val={vdd/2} fall=1 td=260n
-.meas tran window_ph1_45 trig v(ph1) val={vdd/2} rise=1 td=500n targ v(ph1e) val={vdd/2} fall=1 td=500n
+.meas tran window_ph2_55 trig v(ph2) val={vdd/2} rise=1 td=300n targ v(ph2e) val={vdd/2} fall=1 td=360n
+.meas tran window_ph1_45 trig v(ph1) val={vdd/2} rise=1 td=600n targ v(ph1e) val={vdd/2} fall=1 td=600n
 
 * COMPLEMENT SKEW
-.meas tran skew_ph1_rise trig v(ph1) val={vdd/2} rise=1 td=200n targ v(ph1b) val={vdd/2} fall=1 td=200n
-.meas tran skew_ph1_fall trig v(ph1) val={vdd/2} fall=1 td=200n targ v(ph1b) val={vdd/2} rise=1 td=200n
-.meas tran skew_ph1e_rise trig v(ph1e) val={vdd/2} rise=1 td=200n targ v(ph1eb) val={vdd/2} fall=1 td=200n
-.meas tran skew_ph1e_fall trig v(ph1e) val={vdd/2} fall=1 td=200n targ v(ph1eb) val={vdd/2} rise=1 td=200n
-.meas tran skew_ph2_rise trig v(ph2) val={vdd/2} rise=1 td=200n targ v(ph2b) val={vdd/2} fall=1 td=200n
-.meas tran skew_ph2_fall trig v(ph2) val={vdd/2} fall=1 td=200n targ v(ph2b) val={vdd/2} rise=1 td=200n
-.meas tran skew_ph2e_rise trig v(ph2e) val={vdd/2} rise=1 td=200n targ v(ph2eb) val={vdd/2} fall=1 td=200n
-.meas tran skew_ph2e_fall trig v(ph2e) val={vdd/2} fall=1 td=200n targ v(ph2eb) val={vdd/2} rise=1 td=200n
+.meas tran skew_ph1_rise trig v(ph1) val={vdd/2} rise=1 td=300n targ v(ph1b) val={vdd/2} fall=1 td=300n
+.meas tran skew_ph1_fall trig v(ph1) val={vdd/2} fall=1 td=300n targ v(ph1b) val={vdd/2} rise=1 td=300n
+.meas tran skew_ph1e_rise trig v(ph1e) val={vdd/2} rise=1 td=300n targ v(ph1eb) val={vdd/2} fall=1 td=300n
+.meas tran skew_ph1e_fall trig v(ph1e) val={vdd/2} fall=1 td=300n targ v(ph1eb) val={vdd/2} rise=1 td=300n
+.meas tran skew_ph2_rise trig v(ph2) val={vdd/2} rise=1 td=300n targ v(ph2b) val={vdd/2} fall=1 td=300n
+.meas tran skew_ph2_fall trig v(ph2) val={vdd/2} fall=1 td=300n targ v(ph2b) val={vdd/2} rise=1 td=300n
+.meas tran skew_ph2e_rise trig v(ph2e) val={vdd/2} rise=1 td=300n targ v(ph2eb) val={vdd/2} fall=1 td=300n
+.meas tran skew_ph2e_fall trig v(ph2e) val={vdd/2} fall=1 td=300n targ v(ph2eb) val={vdd/2} rise=1 td=300n
 
 * EDGES INTO THE LOADS
-.meas tran rise_ph1 trig v(ph1) val={0.1*vdd} rise=1 td=200n targ v(ph1) val={0.9*vdd} rise=1 td=200n
-.meas tran fall_ph1 trig v(ph1) val={0.9*vdd} fall=1 td=200n targ v(ph1) val={0.1*vdd} fall=1 td=200n
-.meas tran rise_ph1b trig v(ph1b) val={0.1*vdd} rise=1 td=200n targ v(ph1b) val={0.9*vdd} rise=1 td=200n
-.meas tran fall_ph1b trig v(ph1b) val={0.9*vdd} fall=1 td=200n targ v(ph1b) val={0.1*vdd} fall=1 td=200n
-.meas tran rise_ph1e trig v(ph1e) val={0.1*vdd} rise=1 td=200n targ v(ph1e) val={0.9*vdd} rise=1 td=200n
-.meas tran fall_ph1e trig v(ph1e) val={0.9*vdd} fall=1 td=200n targ v(ph1e) val={0.1*vdd} fall=1 td=200n
-.meas tran rise_ph1eb trig v(ph1eb) val={0.1*vdd} rise=1 td=200n targ v(ph1eb) val={0.9*vdd} rise=1 td=200n
-.meas tran fall_ph1eb trig v(ph1eb) val={0.9*vdd} fall=1 td=200n targ v(ph1eb) val={0.1*vdd} fall=1 td=200n
-.meas tran rise_ph2 trig v(ph2) val={0.1*vdd} rise=1 td=200n targ v(ph2) val={0.9*vdd} rise=1 td=200n
-.meas tran fall_ph2 trig v(ph2) val={0.9*vdd} fall=1 td=200n targ v(ph2) val={0.1*vdd} fall=1 td=200n
-.meas tran rise_ph2b trig v(ph2b) val={0.1*vdd} rise=1 td=200n targ v(ph2b) val={0.9*vdd} rise=1 td=200n
-.meas tran fall_ph2b trig v(ph2b) val={0.9*vdd} fall=1 td=200n targ v(ph2b) val={0.1*vdd} fall=1 td=200n
-.meas tran rise_ph2e trig v(ph2e) val={0.1*vdd} rise=1 td=200n targ v(ph2e) val={0.9*vdd} rise=1 td=200n
-.meas tran fall_ph2e trig v(ph2e) val={0.9*vdd} fall=1 td=200n targ v(ph2e) val={0.1*vdd} fall=1 td=200n
-.meas tran rise_ph2eb trig v(ph2eb) val={0.1*vdd} rise=1 td=200n targ v(ph2eb) val={0.9*vdd} rise=1 td=200n
-.meas tran fall_ph2eb trig v(ph2eb) val={0.9*vdd} fall=1 td=200n targ v(ph2eb) val={0.1*vdd} fall=1 td=200n
+.meas tran rise_ph1 trig v(ph1) val={0.1*vdd} rise=1 td=300n targ v(ph1) val={0.9*vdd} rise=1 td=300n
+.meas tran fall_ph1 trig v(ph1) val={0.9*vdd} fall=1 td=300n targ v(ph1) val={0.1*vdd} fall=1 td=300n
+.meas tran rise_ph1b trig v(ph1b) val={0.1*vdd} rise=1 td=300n targ v(ph1b) val={0.9*vdd} rise=1 td=300n
+.meas tran fall_ph1b trig v(ph1b) val={0.9*vdd} fall=1 td=300n targ v(ph1b) val={0.1*vdd} fall=1 td=300n
+.meas tran rise_ph1e trig v(ph1e) val={0.1*vdd} rise=1 td=300n targ v(ph1e) val={0.9*vdd} rise=1 td=300n
+.meas tran fall_ph1e trig v(ph1e) val={0.9*vdd} fall=1 td=300n targ v(ph1e) val={0.1*vdd} fall=1 td=300n
+.meas tran rise_ph1eb trig v(ph1eb) val={0.1*vdd} rise=1 td=300n targ v(ph1eb) val={0.9*vdd} rise=1 td=300n
+.meas tran fall_ph1eb trig v(ph1eb) val={0.9*vdd} fall=1 td=300n targ v(ph1eb) val={0.1*vdd} fall=1 td=300n
+.meas tran rise_ph2 trig v(ph2) val={0.1*vdd} rise=1 td=300n targ v(ph2) val={0.9*vdd} rise=1 td=300n
+.meas tran fall_ph2 trig v(ph2) val={0.9*vdd} fall=1 td=300n targ v(ph2) val={0.1*vdd} fall=1 td=300n
+.meas tran rise_ph2b trig v(ph2b) val={0.1*vdd} rise=1 td=300n targ v(ph2b) val={0.9*vdd} rise=1 td=300n
+.meas tran fall_ph2b trig v(ph2b) val={0.9*vdd} fall=1 td=300n targ v(ph2b) val={0.1*vdd} fall=1 td=300n
+.meas tran rise_ph2e trig v(ph2e) val={0.1*vdd} rise=1 td=300n targ v(ph2e) val={0.9*vdd} rise=1 td=300n
+.meas tran fall_ph2e trig v(ph2e) val={0.9*vdd} fall=1 td=300n targ v(ph2e) val={0.1*vdd} fall=1 td=300n
+.meas tran rise_ph2eb trig v(ph2eb) val={0.1*vdd} rise=1 td=300n targ v(ph2eb) val={0.9*vdd} rise=1 td=300n
+.meas tran fall_ph2eb trig v(ph2eb) val={0.9*vdd} fall=1 td=300n targ v(ph2eb) val={0.1*vdd} fall=1 td=300n
 
 * POWER
-.meas tran supply_current avg i(vsupply) from=200n to=300n
+.meas tran supply_current avg i(vsupply) from=300n to=400n
 
 * FIGURES
 .meas tran gap_55 param='min(min(min(gap_ph1_ph2_55, gap_ph1_ph2e_55), min(gap_ph1e_ph2_55, gap_ph1e_ph2e_55)), min(min(gap_ph2_ph1_55, gap_ph2_ph1e_55), min(gap_ph2e_ph1_55, gap_ph2e_ph1e_55)))'

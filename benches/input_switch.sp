@@ -1,79 +1,131 @@
-Bedra stage-1 input network, tracking distortion and on-resistance
+Bedra stage-1 input network, tracking distortion of a near-Nyquist tone
+.include ../cells/levels/stage1.sp
+.include ../cells/levels/dummy.sp
 
-* SUPPLY, BIAS AND REFERENCES
-vvdd vdd 0 {vdd}
-vibias ibias_supply 0 {vdd}
-iibias ibias_supply ibias 20u
+* SHARED BLOCKS
 xbias ibias vbp vbpc vbnc vbn vcmi vdd 0 bias
-vrefp refp_source 0 0.85
-vrefn refn_source 0 0.25
-vvcm vcm_source 0 0.55
+xladder refp refn vcm t1p t1n t2p t2n vdd 0 ladder
+
+* STAGE 1 AND ITS LOAD
+* Two stage-8 dummy loads side by side are the input network of mdac2, switch for switch and unit
+* for unit.
+xs1 vinp vinn r1p r1n hi1 lo1 refp refn vcm t1p t1n ph1 ph1b ph1e ph1eb ph2 ph2b vbp vbpc vbnc vbn vcmi vdd 0 stage1
+xload_a r1p r1n ph2 ph2b ph2e ph2eb vcmi vdd 0 stage8_load
+xload_b r1p r1n ph2 ph2b ph2e ph2eb vcmi vdd 0 stage8_load
+
+* SUPPLY RAMP
+vvdd vdd 0 pwl(0 0 100n {vdd})
+vrefp refp_source 0 pwl(0 0 100n 0.85)
+vrefn refn_source 0 pwl(0 0 100n 0.25)
+vvcm vcm_source 0 pwl(0 0 100n 0.55)
 rrefp refp_source refp 25
 rrefn refn_source refn 25
 rvcm vcm_source vcm 25
-crefp refp 0 20p
-crefn refn 0 20p
-cvcm vcm 0 20p
+vibias ibias_source 0 pwl(0 0 100n {vdd})
+iibias ibias_source ibias pwl(0 0 100n 20u)
 
 * PHASES
-* Hold for 20 ns to charge the bootstrap capacitors, then track to the end of the run.
-vtrack track_source 0 pwl(0 0 20n 0 20.1n {vdd})
-vhold hold_source 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
-vlow low_source 0 0
-vhigh high_source 0 {vdd}
-rtrack track_source track 50
-rhold hold_source hold 50
-rlow low_source low 50
-rhigh high_source high 50
+* The phases come from the bench, with the clock generator's edges at tt for a clk rising at 0 ns:
+* ph1 and ph1e rise at 3.8 ns, ph1e falls at 56.4 ns and ph1 at 57.2 ns, ph2 and ph2e rise at
+* 58.8 ns, ph2e falls at 101.4 ns and ph2 at 102.1 ns. With the clock generator and the whole of
+* stage 2 in place of the loads, the figure at tt was -73.2 dBc against -72.3 dBc here, in four
+* times the run time.
+vph1 ph1_source 0 pulse(0 {vdd} 3.73n 100p 100p 53.3n 100n)
+vph1b ph1b_source 0 pulse({vdd} 0 3.73n 100p 100p 53.3n 100n)
+vph1e ph1e_source 0 pulse(0 {vdd} 3.73n 100p 100p 52.55n 100n)
+vph1eb ph1eb_source 0 pulse({vdd} 0 3.73n 100p 100p 52.55n 100n)
+vph2 ph2_source 0 pulse(0 {vdd} 58.7n 100p 100p 43.3n 100n)
+vph2b ph2b_source 0 pulse({vdd} 0 58.7n 100p 100p 43.3n 100n)
+vph2e ph2e_source 0 pulse(0 {vdd} 58.7n 100p 100p 42.6n 100n)
+vph2eb ph2eb_source 0 pulse({vdd} 0 58.7n 100p 100p 42.6n 100n)
+rph1 ph1_source ph1 50
+rph1b ph1b_source ph1b 50
+rph1e ph1e_source ph1e 50
+rph1eb ph1eb_source ph1eb 50
+rph2 ph2_source ph2 50
+rph2b ph2b_source ph2b 50
+rph2e ph2e_source ph2e 50
+rph2eb ph2eb_source ph2eb 50
 
 * INPUT
-* The sine is -0.5 dBFS at 4.84 MHz (0.283 V per side). The ramp source is used in the second run only.
-vinp inp_sine vcm_source sin(0 0.2832 4.84e6 20n)
-vinn inn_source vcm_source sin(0 -0.2832 4.84e6 20n)
-vramp inp_source inp_sine pwl(0 0 1e-3 0)
+* A -0.5 dBFS tone at 15/31 of the 10 MHz clock (4.839 MHz) starts after the ramp. The 31 samples
+* from cycle 5 on hold exactly 15 periods, and harmonics 2 to 7 fall on bins 1, 2, 3, 12, 13 and 14.
+vinp inp_source vcm sin(0 0.2832 4.83871e6 100n)
+vinn inn_source vcm sin(0 -0.2832 4.83871e6 100n)
 rinp inp_source vinp 50
 rinn inn_source vinn 50
-cw_inp vinp 0 12f $ wire 120 um
-cw_inn vinn 0 12f $ wire 120 um
 
-* STAGE 1 IN ITS SAMPLING PHASE
-xdut vinp vinn voutp voutn refp refn vcm low low low low track hold track hold low high vbp vbpc vbnc vbn vcmi vdd 0 mdac1
+* At tt the figure at reltol=1e-3 is within 0.3 dB of that at 1e-4, in a third of the run time.
+.option reltol=1e-3
 
-* ON-RESISTANCE PROBE
-* 100 uA into the positive Cs bottom plate, switched on for the second run only.
-iron 0 xdut.xnet.bsp dc 0
+.save v(ph1e) v(xs1.xmdac.sump) v(xs1.xmdac.sumn) v(xs1.xmdac.xnet.bsp) v(xs1.xmdac.xnet.bsn)
++ v(xs1.xmdac.xnet.bfp) v(xs1.xmdac.xnet.bfn)
 
 .control
-save v(vinp) v(vinn) v(xdut.xnet.bsp) v(xdut.xnet.bsn) v(xdut.sump) v(xdut.sumn)
+tran 1n 3.6u 0 2n
+rusage time tranpoints
+let half = vecmax(v(ph1e)) / 2
 
-* TRACKING DISTORTION
-* Four periods on a grid of 8000 points, after five periods for the bias and the summing nodes to settle
-* from the operating point. Harmonics 2 to 7 against the fundamental.
-tran 0.1033058n 1880n 0 0.1033058n
-let vcs = v(xdut.xnet.bsp) - v(xdut.sump) - v(xdut.xnet.bsn) + v(xdut.sumn)
-linearize vcs
-let first = floor(1053.06e-9/0.1033058e-9 + 0.5)
-let last = first + 7999
-let window = vcs[first,last]
-let wt = 2*pi*4.84e6*time[first,last]
-let h1 = sqrt(mean(window*cos(wt))^2 + mean(window*sin(wt))^2)
-let hsum = 0
-let k = 2
-while k <= 7
-  let hsum = hsum + mean(window*cos(k*wt))^2 + mean(window*sin(k*wt))^2
-  let k = k + 1
+* HELD SAMPLES
+* The top plates open as ph1e falls, and from then on the charge on Cs and Cf is the sample. Each is
+* read as the differential voltage across Cs and Cf at that edge, so the tracking error of the
+* switches, their bootstrap drivers and the source takes part.
+let across_p = v(xs1.xmdac.xnet.bsp) + v(xs1.xmdac.xnet.bfp) - 2 * v(xs1.xmdac.sump)
+let across_n = v(xs1.xmdac.xnet.bsn) + v(xs1.xmdac.xnet.bfn) - 2 * v(xs1.xmdac.sumn)
+let across = (across_p - across_n) / 2
+meas tran first_edge when v(ph1e)=$&half fall=1 td=500n
+let held = vector(31)
+let count = 0
+while count < 31
+  let instant = first_edge + count * 100e-9
+  let after = floor(mean(time lt instant) * length(time) + 0.5)
+  let before = after - 1
+  let fraction = (instant - time[before]) / (time[after] - time[before])
+  let held[count] = across[before] + (across[after] - across[before]) * fraction
+  let count = count + 1
 end
-let thd_dbc = 20*log10(sqrt(hsum)/h1)
-print thd_dbc
 
-* ON-RESISTANCE
-* The input ramps from 0.25 V to 0.85 V in 1 us with 100 uA through the switch.
-alter @vinp[sin] = [ 0 0 4.84e6 20n ]
-alter @vinn[sin] = [ 0 0 4.84e6 20n ]
-alter @vramp[pwl] = [ 0 -0.3 100n -0.3 1100n 0.3 ]
-alter iron dc = 100u
-tran 0.1n 1100n
-let ron = (v(xdut.xnet.bsp) - v(vinp))/100u
-meas tran ron_max_ohm max ron from=100n to=1100n
+* COMMON MODE SETTLED
+* The samples are taken against the top-plate common mode, which the bias block sets through vcmi.
+* Its means at the sampling edges over the first and the last 15 cycles of the record must agree
+* within 10 mV, or the record started before the bias had settled. The stage-1 output common mode
+* is no guide here, because at ss_cold it moves by over 100 mV with the residue.
+let common = (v(xs1.xmdac.sump) + v(xs1.xmdac.sumn)) / 2
+let early_sum = 0
+let late_sum = 0
+let count = 0
+while count < 31
+  let instant = first_edge + count * 100e-9
+  let after = floor(mean(time lt instant) * length(time) + 0.5)
+  if count < 15
+    let early_sum = early_sum + common[after]
+  end
+  if count > 15
+    let late_sum = late_sum + common[after]
+  end
+  let count = count + 1
+end
+let common_drift_mv = abs(late_sum - early_sum) / 15 * 1000
+
+* HARMONICS
+let phase = 2 * pi * vector(31) / 31
+let fundamental = sqrt(mean(held * cos(15 * phase))^2 + mean(held * sin(15 * phase))^2)
+let harmonics = 0
+let order = 2
+while order <= 7
+  let harmonics = harmonics + mean(held * cos(15 * order * phase))^2 + mean(held * sin(15 * order * phase))^2
+  let order = order + 1
+end
+let thd_dbc = 20 * log10(sqrt(harmonics) / fundamental)
+let tone_v = 2 * fundamental
+
+* A record that does not hold the input tone, or whose common mode still moves, gives no figure.
+if (abs(tone_v / 0.5664 - 1) < 0.1) & (common_drift_mv < 10)
+  echo "thd_dbc = $&thd_dbc"
+  echo "tone_v = $&tone_v"
+  echo "common_drift_mv = $&common_drift_mv"
+else
+  echo "Error: the held samples carry a tone of $&tone_v V against 0.5664 V, or the top-plate common mode moved by $&common_drift_mv mV during the record"
+end
 .endc
 .end

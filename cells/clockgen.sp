@@ -6,11 +6,8 @@ xin_p clk_n clk vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1
 xtrue_n clk_t clk_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xtrue_p clk_t clk_n vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1
 
-* clk_t comes one inverter after clk_n, so a weak cross-coupled pair pulls the two into step.
-xsync1_n clk_t clk_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ 0.3 of the input inverter
-xsync1_p clk_t clk_n vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1
-xsync2_n clk_n clk_t vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsync2_p clk_n clk_t vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1
+* No cross-coupled pair here. One across clk_n and clk_t made a Schmitt trigger whose flip at the
+* threshold stopped the transient with "timestep too small"; clk_t trails clk_n by one inverter only.
 
 * NON-OVERLAP GATES
 * Each branch waits for the other phase's own output pin, so the gap holds with any load on it.

@@ -18,7 +18,8 @@ xflash r8p r8n f1 f2 f3 vcm t2p t2n ph1eb vdd vss flash
 
 * STAGE-8 DUMMY LOAD
 * Stage 8 sees the same input network as every other mdac3, so its loop keeps the phase margin of stages 3 to 7.
-xdummy r8p r8n d_outp d_outn refp refn vcm vss vdd vdd vdd ph1 ph1b ph1e ph1eb ph2 ph2b vbp vbpc vbnc vbn vcmi vdd vss mdac3
+* Only the switches and capacitors are copied; an OTA here would only burn current.
+xdummy r8p r8n ph1 ph1b ph1e ph1eb vcmi vdd vss stage8_load
 
 * WIRE LOADS
 cw_ph1 ph1 vss 120f $ wire 1200 um, along the pipeline
