@@ -1,6 +1,7 @@
 Bedra OTA loop gains, stages 1, 2, 3 and 8 held in amplification after a clocked run
 .include ../cells/levels/stage3.sp
 .include ../cells/levels/flash.sp
+.include ../cells/levels/dummy.sp
 
 * The probed stages use the OTA and network subcircuits of mdac1 and mdac2 directly, so those two cells
 * are read here. Sign-off drops their top subcircuits and keeps the parts.
@@ -8,8 +9,8 @@ Bedra OTA loop gains, stages 1, 2, 3 and 8 held in amplification after a clocked
 .include ../cells/mdac2.sp
 
 * PROBED STAGES
-* As the stage levels, but with the OTA placed apart from the rest of its MDAC so that a probe can break
-* the loop at the OTA outputs (ota_p, ota_n). These copies must follow cells/levels/stage*.sp.
+* As the stage levels, but with the OTA placed apart from the rest of its MDAC so that the loop can be
+* broken at the OTA outputs (ota_p, ota_n). These copies must follow cells/levels/stage*.sp.
 .subckt probe_stage1 vinp vinn voutp voutn hi lo refp refn vcm t1p t1n ph_s ph_sb ph_se ph_seb ph_a ph_ab
 + vbp vbpc vbnc vbn vcmi vdd vss ota_p ota_n
 xota sumn sump ota_p ota_n cmfb ph_s vbp vbpc vbnc vdd vss mdac1_ota
@@ -58,22 +59,12 @@ cw_lo_ready lo_ready vss 5f $ wire 50 um
 .ends probe_stage3
 
 * SHARED BLOCKS
-* The clock generator has its own supply and reaches the phase nets through 1 milliohm links. Both are
-* switched off for the operating points, where the phases are held by ties instead, because its
-* cross-coupled stages keep the operating point of the whole converter from converging.
-xclock clk gph1 gph1b gph1e gph1eb gph2 gph2b gph2e gph2eb vddclk 0 clockgen
-rlk_ph1 gph1 ph1 1m
-rlk_ph1b gph1b ph1b 1m
-rlk_ph1e gph1e ph1e 1m
-rlk_ph1eb gph1eb ph1eb 1m
-rlk_ph2 gph2 ph2 1m
-rlk_ph2b gph2b ph2b 1m
-rlk_ph2e gph2e ph2e 1m
-rlk_ph2eb gph2eb ph2eb 1m
+xclock clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 clockgen
 xbias ibias vbp vbpc vbnc vbn vcmi vdd 0 bias
 xladder refp refn vcm t1p t1n t2p t2n vdd 0 ladder
 
 * PIPELINE AS IN THE TOP LEVEL
+* Stage 8 drives the flash and the input network of an mdac3, as in the converter.
 xs1 vinp vinn r1p r1n hi1 lo1 refp refn vcm t1p t1n ph1 ph1b ph1e ph1eb ph2 ph2b vbp vbpc vbnc vbn vcmi vdd 0 o1p o1n probe_stage1
 xs2 r1p r1n r2p r2n hi2 lo2 refp refn vcm t1p t1n ph2 ph2b ph2e ph2eb ph1 ph1b vbp vbpc vbnc vbn vcmi vdd 0 o2p o2n probe_stage2
 xs3 r2p r2n r3p r3n hi3 lo3 refp refn vcm t1p t1n ph1 ph1b ph1e ph1eb ph2 ph2b vbp vbpc vbnc vbn vcmi vdd 0 o3p o3n probe_stage3
@@ -83,7 +74,9 @@ xs6 r5p r5n r6p r6n hi6 lo6 refp refn vcm t1p t1n ph2 ph2b ph2e ph2eb ph1 ph1b v
 xs7 r6p r6n r7p r7n hi7 lo7 refp refn vcm t1p t1n ph1 ph1b ph1e ph1eb ph2 ph2b vbp vbpc vbnc vbn vcmi vdd 0 stage3
 xs8 r7p r7n r8p r8n hi8 lo8 refp refn vcm t1p t1n ph2 ph2b ph2e ph2eb ph1 ph1b vbp vbpc vbnc vbn vcmi vdd 0 o8p o8n probe_stage3
 xflash r8p r8n f1 f2 f3 vcm t2p t2n ph1eb vdd 0 flash
-xdummy r8p r8n d_outp d_outn refp refn vcm 0 vdd vdd vdd ph1 ph1b ph1e ph1eb ph2 ph2b vbp vbpc vbnc vbn vcmi vdd 0 mdac3
+xdummy r8p r8n ph1 ph1b ph1e ph1eb vcmi vdd 0 stage8_load
+
+* WIRE LOADS
 cw_ph1 ph1 0 120f $ wire 1200 um, along the pipeline
 cw_ph1b ph1b 0 120f $ wire 1200 um, along the pipeline
 cw_ph2 ph2 0 120f $ wire 1200 um, along the pipeline
@@ -98,17 +91,20 @@ cw_t2p t2p 0 80f $ wire 800 um, ladder taps to every comparator
 cw_t2n t2n 0 80f $ wire 800 um, ladder taps to every comparator
 cw_vcmi vcmi 0 80f $ wire 800 um
 
-* SUPPLY, REFERENCES, CLOCK AND INPUT
-vvdd vdd 0 {vdd}
-vvddclk vddclk 0 {vdd}
-vibias ibias_supply 0 {vdd}
-iibias ibias_supply ibias 20u
-vrefp refp_source 0 0.85
-vrefn refn_source 0 0.25
-vvcm vcm_source 0 0.55
+* SUPPLY RAMP
+* The DC values are for the held operating points only. The run's own operating point takes each
+* source at time zero, where everything is off.
+vvdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})
+vrefp refp_source 0 dc 0.85 pwl(0 0 100n 0.85)
+vrefn refn_source 0 dc 0.25 pwl(0 0 100n 0.25)
+vvcm vcm_source 0 dc 0.55 pwl(0 0 100n 0.55)
 rrefp refp_source refp 25
 rrefn refn_source refn 25
 rvcm vcm_source vcm 25
+vibias ibias_source 0 dc {vdd} pwl(0 0 100n {vdd})
+iibias ibias_source ibias dc 20u pwl(0 0 100n 20u)
+
+* CLOCK AND INPUT
 vclock clk_source 0 dc 0 pulse(0 {vdd} 0 100p 100p 54.9n 100n)
 rclock clk_source clk 50
 rinp vcm_source vinp 50
@@ -133,29 +129,9 @@ vpr8n o8n r8n dc 0 ac 0
 iin8p 0 o8p dc 0 ac 0
 iin8n 0 o8n dc 0 ac 0
 
-* PHASE TIES
-* Open in the run. For the operating points and ac they are switched to 1 milliohm and hold each phase
-* net at its level, as the clock generator's drivers would.
-vv_ph1 v_ph1 0 0
-rt_ph1 ph1 v_ph1 1e12
-vv_ph1b v_ph1b 0 0
-rt_ph1b ph1b v_ph1b 1e12
-vv_ph1e v_ph1e 0 0
-rt_ph1e ph1e v_ph1e 1e12
-vv_ph1eb v_ph1eb 0 0
-rt_ph1eb ph1eb v_ph1eb 1e12
-vv_ph2 v_ph2 0 0
-rt_ph2 ph2 v_ph2 1e12
-vv_ph2b v_ph2b 0 0
-rt_ph2b ph2b v_ph2b 1e12
-vv_ph2e v_ph2e 0 0
-rt_ph2e ph2e v_ph2e 1e12
-vv_ph2eb v_ph2eb 0 0
-rt_ph2eb ph2eb v_ph2eb 1e12
-
 * OPERATING-POINT TIES
 * The summing nodes, the common-mode nodes and the DAC code of each probed stage are tied through a 1 GH
-* inductor, open in the run and in ac and a short in the operating point. A 1 Tohm resistor would do in
+* inductor, open in the run and in the loop analysis and a short in the operating point. A 1 Tohm resistor would do in
 * principle, but the off switches on these nodes leak more than 1 pS. Set to 1, sel holds a summing node
 * or a code at its value from the run, and holds a common-mode node at its offset from the nodes it
 * senses, as its capacitors do. Both summing nodes of a stage are held at their mean, because a few
@@ -296,69 +272,80 @@ et_s8_ld te_s8_ld 0 value={V(sel_s8)*((V(xs8.xota.o1p)+V(xs8.xota.o1n))/2 - V(v_
 * impedance at 10 kHz and a time constant of 1 ms on it, far beyond any run here.
 .options rshunt=1e9
 .control
-save v(vdd) v(r1p) v(r1n) v(o1p) v(o1n) v(xs1.sump) v(xs1.sumn) v(xs1.cmfb) v(xs1.xota.ld) v(xs1.xota.o1p) v(xs1.xota.o1n) v(xs1.hi_ready) v(xs1.lo_ready) v(hi1) v(lo1) i(vpr1p) i(vpr1n) v(r2p) v(r2n) v(o2p) v(o2n) v(xs2.sump) v(xs2.sumn) v(xs2.cmfb) v(xs2.xota.ld) v(xs2.xota.o1p) v(xs2.xota.o1n) v(xs2.hi_ready) v(xs2.lo_ready) v(hi2) v(lo2) i(vpr2p) i(vpr2n) v(r3p) v(r3n) v(o3p) v(o3n) v(xs3.sump) v(xs3.sumn) v(xs3.cmfb) v(xs3.xota.ld) v(xs3.xota.o1p) v(xs3.xota.o1n) v(xs3.hi_ready) v(xs3.lo_ready) v(hi3) v(lo3) i(vpr3p) i(vpr3n) v(r8p) v(r8n) v(o8p) v(o8n) v(xs8.sump) v(xs8.sumn) v(xs8.cmfb) v(xs8.xota.ld) v(xs8.xota.o1p) v(xs8.xota.o1n) v(xs8.hi_ready) v(xs8.lo_ready) v(hi8) v(lo8) i(vpr8p) i(vpr8n)
+* A failed operating point must stop the deck instead of falling back to a transient one.
+optran 1 1 1 0 10u 0
+option noinit keepopinfo
+save v(vdd)
+save v(r1p) v(r1n) v(xs1.sump) v(xs1.sumn) v(xs1.cmfb) v(xs1.xota.ld) v(xs1.xota.o1p) v(xs1.xota.o1n) v(o1p) v(o1n) i(vpr1p) i(vpr1n) v(xs1.hi_ready) v(xs1.lo_ready) v(hi1) v(lo1)
+save v(r2p) v(r2n) v(xs2.sump) v(xs2.sumn) v(xs2.cmfb) v(xs2.xota.ld) v(xs2.xota.o1p) v(xs2.xota.o1n) v(o2p) v(o2n) i(vpr2p) i(vpr2n) v(xs2.hi_ready) v(xs2.lo_ready) v(hi2) v(lo2)
+save v(r3p) v(r3n) v(xs3.sump) v(xs3.sumn) v(xs3.cmfb) v(xs3.xota.ld) v(xs3.xota.o1p) v(xs3.xota.o1n) v(o3p) v(o3n) i(vpr3p) i(vpr3n) v(xs3.hi_ready) v(xs3.lo_ready) v(hi3) v(lo3)
+save v(r8p) v(r8n) v(xs8.sump) v(xs8.sumn) v(xs8.cmfb) v(xs8.xota.ld) v(xs8.xota.o1p) v(xs8.xota.o1n) v(o8p) v(o8n) i(vpr8p) i(vpr8n) v(xs8.hi_ready) v(xs8.lo_ready) v(hi8) v(lo8)
 
 * CLOCKED RUN
-* 4 cycles from zero. The output common modes are then within 20 mV of their final level.
-tran 2n 400n uic
-meas tran vdd_run find v(vdd) at=398.5n
-let vocr1 = (v(r1p)+v(r1n))/2
-let o1r1 = (v(xs1.xota.o1p)+v(xs1.xota.o1n))/2
-meas tran voc1_run find vocr1 at=398.5n
-meas tran cmfb1_run find v(xs1.cmfb) at=398.5n
-meas tran o1c1_run find o1r1 at=398.5n
-meas tran ld1_run find v(xs1.xota.ld) at=398.5n
-meas tran sump1_run find v(xs1.sump) at=398.5n
-meas tran sumn1_run find v(xs1.sumn) at=398.5n
-meas tran hi_ready1_run find v(xs1.hi_ready) at=398.5n
-meas tran lo_ready1_run find v(xs1.lo_ready) at=398.5n
-meas tran hi1_run find v(hi1) at=398.5n
-meas tran lo1_run find v(lo1) at=398.5n
+* The run only has to bring the common-mode loops to their steady state. A tolerance of 1e-3 cuts its
+* time by about a third and moves no figure by more than 0.03 degree at tt. Every stage is read at the
+* end of its amplification phase in the fifth cycle, the first being the ramp. Read in the fourth, the
+* odd stages' summing nodes were still 12 to 18 mV off, which moved pm3 by 0.3 degree and gain3 by 0.8 dB.
+option reltol=1e-3
+tran 2n 500n
+meas tran vdd_run find v(vdd) at=498.5n
+let voc1_wave = (v(r1p)+v(r1n))/2
+let o1c1_wave = (v(xs1.xota.o1p)+v(xs1.xota.o1n))/2
+meas tran voc1_run find voc1_wave at=498.5n
+meas tran cmfb1_run find v(xs1.cmfb) at=498.5n
+meas tran o1c1_run find o1c1_wave at=498.5n
+meas tran ld1_run find v(xs1.xota.ld) at=498.5n
+meas tran sump1_run find v(xs1.sump) at=498.5n
+meas tran sumn1_run find v(xs1.sumn) at=498.5n
+meas tran hi_ready1_run find v(xs1.hi_ready) at=498.5n
+meas tran lo_ready1_run find v(xs1.lo_ready) at=498.5n
+meas tran hi1_run find v(hi1) at=498.5n
+meas tran lo1_run find v(lo1) at=498.5n
 let cmfb1_offset = voc1_run - cmfb1_run
 let ld1_offset = o1c1_run - ld1_run
 let sum1_run = (sump1_run + sumn1_run)/2
-let vocr2 = (v(r2p)+v(r2n))/2
-let o1r2 = (v(xs2.xota.o1p)+v(xs2.xota.o1n))/2
-meas tran voc2_run find vocr2 at=353.5n
-meas tran cmfb2_run find v(xs2.cmfb) at=353.5n
-meas tran o1c2_run find o1r2 at=353.5n
-meas tran ld2_run find v(xs2.xota.ld) at=353.5n
-meas tran sump2_run find v(xs2.sump) at=353.5n
-meas tran sumn2_run find v(xs2.sumn) at=353.5n
-meas tran hi_ready2_run find v(xs2.hi_ready) at=353.5n
-meas tran lo_ready2_run find v(xs2.lo_ready) at=353.5n
-meas tran hi2_run find v(hi2) at=353.5n
-meas tran lo2_run find v(lo2) at=353.5n
+let voc2_wave = (v(r2p)+v(r2n))/2
+let o1c2_wave = (v(xs2.xota.o1p)+v(xs2.xota.o1n))/2
+meas tran voc2_run find voc2_wave at=453.5n
+meas tran cmfb2_run find v(xs2.cmfb) at=453.5n
+meas tran o1c2_run find o1c2_wave at=453.5n
+meas tran ld2_run find v(xs2.xota.ld) at=453.5n
+meas tran sump2_run find v(xs2.sump) at=453.5n
+meas tran sumn2_run find v(xs2.sumn) at=453.5n
+meas tran hi_ready2_run find v(xs2.hi_ready) at=453.5n
+meas tran lo_ready2_run find v(xs2.lo_ready) at=453.5n
+meas tran hi2_run find v(hi2) at=453.5n
+meas tran lo2_run find v(lo2) at=453.5n
 let cmfb2_offset = voc2_run - cmfb2_run
 let ld2_offset = o1c2_run - ld2_run
 let sum2_run = (sump2_run + sumn2_run)/2
-let vocr3 = (v(r3p)+v(r3n))/2
-let o1r3 = (v(xs3.xota.o1p)+v(xs3.xota.o1n))/2
-meas tran voc3_run find vocr3 at=398.5n
-meas tran cmfb3_run find v(xs3.cmfb) at=398.5n
-meas tran o1c3_run find o1r3 at=398.5n
-meas tran ld3_run find v(xs3.xota.ld) at=398.5n
-meas tran sump3_run find v(xs3.sump) at=398.5n
-meas tran sumn3_run find v(xs3.sumn) at=398.5n
-meas tran hi_ready3_run find v(xs3.hi_ready) at=398.5n
-meas tran lo_ready3_run find v(xs3.lo_ready) at=398.5n
-meas tran hi3_run find v(hi3) at=398.5n
-meas tran lo3_run find v(lo3) at=398.5n
+let voc3_wave = (v(r3p)+v(r3n))/2
+let o1c3_wave = (v(xs3.xota.o1p)+v(xs3.xota.o1n))/2
+meas tran voc3_run find voc3_wave at=498.5n
+meas tran cmfb3_run find v(xs3.cmfb) at=498.5n
+meas tran o1c3_run find o1c3_wave at=498.5n
+meas tran ld3_run find v(xs3.xota.ld) at=498.5n
+meas tran sump3_run find v(xs3.sump) at=498.5n
+meas tran sumn3_run find v(xs3.sumn) at=498.5n
+meas tran hi_ready3_run find v(xs3.hi_ready) at=498.5n
+meas tran lo_ready3_run find v(xs3.lo_ready) at=498.5n
+meas tran hi3_run find v(hi3) at=498.5n
+meas tran lo3_run find v(lo3) at=498.5n
 let cmfb3_offset = voc3_run - cmfb3_run
 let ld3_offset = o1c3_run - ld3_run
 let sum3_run = (sump3_run + sumn3_run)/2
-let vocr8 = (v(r8p)+v(r8n))/2
-let o1r8 = (v(xs8.xota.o1p)+v(xs8.xota.o1n))/2
-meas tran voc8_run find vocr8 at=353.5n
-meas tran cmfb8_run find v(xs8.cmfb) at=353.5n
-meas tran o1c8_run find o1r8 at=353.5n
-meas tran ld8_run find v(xs8.xota.ld) at=353.5n
-meas tran sump8_run find v(xs8.sump) at=353.5n
-meas tran sumn8_run find v(xs8.sumn) at=353.5n
-meas tran hi_ready8_run find v(xs8.hi_ready) at=353.5n
-meas tran lo_ready8_run find v(xs8.lo_ready) at=353.5n
-meas tran hi8_run find v(hi8) at=353.5n
-meas tran lo8_run find v(lo8) at=353.5n
+let voc8_wave = (v(r8p)+v(r8n))/2
+let o1c8_wave = (v(xs8.xota.o1p)+v(xs8.xota.o1n))/2
+meas tran voc8_run find voc8_wave at=453.5n
+meas tran cmfb8_run find v(xs8.cmfb) at=453.5n
+meas tran o1c8_run find o1c8_wave at=453.5n
+meas tran ld8_run find v(xs8.xota.ld) at=453.5n
+meas tran sump8_run find v(xs8.sump) at=453.5n
+meas tran sumn8_run find v(xs8.sumn) at=453.5n
+meas tran hi_ready8_run find v(xs8.hi_ready) at=453.5n
+meas tran lo_ready8_run find v(xs8.lo_ready) at=453.5n
+meas tran hi8_run find v(hi8) at=453.5n
+meas tran lo8_run find v(lo8) at=453.5n
 let cmfb8_offset = voc8_run - cmfb8_run
 let ld8_offset = o1c8_run - ld8_run
 let sum8_run = (sump8_run + sumn8_run)/2
@@ -392,23 +379,6 @@ alter vv_s8_hi dc = $&hi8_run
 alter vv_s8_lo dc = $&lo8_run
 alter vv_s8_cmfb dc = $&cmfb8_offset
 alter vv_s8_ld dc = $&ld8_offset
-alter rlk_ph1 = 1e12
-alter rlk_ph1b = 1e12
-alter rlk_ph1e = 1e12
-alter rlk_ph1eb = 1e12
-alter rlk_ph2 = 1e12
-alter rlk_ph2b = 1e12
-alter rlk_ph2e = 1e12
-alter rlk_ph2eb = 1e12
-alter rt_ph1 = 1m
-alter rt_ph1b = 1m
-alter rt_ph1e = 1m
-alter rt_ph1eb = 1m
-alter rt_ph2 = 1m
-alter rt_ph2b = 1m
-alter rt_ph2e = 1m
-alter rt_ph2eb = 1m
-alter vvddclk dc = 0
 setplot const
 let vdd_hold = tran1.vdd_run
 let voc1_ran = tran1.voc1_run
@@ -416,265 +386,207 @@ let voc2_ran = tran1.voc2_run
 let voc3_ran = tran1.voc3_run
 let voc8_ran = tran1.voc8_run
 
+* LOOP ANALYSIS
+* Back to the sign-off tolerance for the operating points.
+option reltol=1e-4
+* The direct iteration diverges on the held circuit and only gmin stepping reaches its operating
+* point, so the direct iteration is skipped.
+optran 0 1 1 0 10u 0
+define tian(tv, ti) (tv*ti - 1)/(tv + ti + 2)
+
 * ODD STAGES, CLOCK HELD LOW
 alter vclock dc = 0
-alter vv_ph1 dc = 0
-alter vv_ph1b dc = $&vdd_hold
-alter vv_ph1e dc = 0
-alter vv_ph1eb dc = $&vdd_hold
-alter vv_ph2 dc = $&vdd_hold
-alter vv_ph2b dc = 0
-alter vv_ph2e dc = $&vdd_hold
-alter vv_ph2eb dc = 0
 alter vsel_s1 dc = 1
 alter vsel_s3 dc = 1
-op
-let voc_now = (v(r1p)+v(r1n))/2
-set voc1_held = "$&voc_now"
-let voc_now = (v(r3p)+v(r3n))/2
-set voc3_held = "$&voc_now"
-setplot const
-let voc1_op_v = $voc1_held
-let cm1_error_mv = 1000*abs(voc1_op_v - voc1_ran)
-let voc3_op_v = $voc3_held
-let cm3_error_mv = 1000*abs(voc3_op_v - voc3_ran)
 
 * STAGE 1
-* Differential voltage, then current
+* Differential voltage with common-mode current, then differential current with common-mode voltage.
+* The halves are symmetric, so each mode sees only its own injection. The currents are scaled so that
+* both injections move their nodes by similar amounts, because a small asymmetry (the first-stage
+* common-mode switch sits on one side) would otherwise let the larger one leak into the other mode.
 alter vpr1p acmag = 0.5
 alter vpr1n acmag = 0.5
 alter @vpr1n[acphase] = 180
+alter iin1p acmag = 100u
+alter iin1n acmag = 100u
 ac dec 10 10k 1g
-let tv = -(v(o1p)-v(o1n))/(v(r1p)-v(r1n))
-alter vpr1p acmag = 0
-alter vpr1n acmag = 0
-alter iin1p acmag = 0.5
-alter iin1n acmag = 0.5
-alter @iin1n[acphase] = 180
-ac dec 10 10k 1g
-let inj = (i(vpr1p)-i(vpr1n))/2
-let ti = (0.5-inj)/inj
-let tdm = (ac1.tv*ti-1)/(ac1.tv+ti+2)
-alter iin1p acmag = 0
-alter iin1n acmag = 0
-alter @iin1n[acphase] = 0
-let gdm = db(tdm)
-let pdm = 180 + 180/pi*cph(tdm)
-meas ac gain1_s find gdm at=10k
-meas ac ugf1_s when gdm=0
-meas ac pm1_s find pdm when gdm=0
-let ugf1_mhz_s = ugf1_s/1e6
-* Common-mode voltage, then current
+let tv_dm = -(v(o1p)-v(o1n))/(v(r1p)-v(r1n))
+let inj_cm = (i(vpr1p)+i(vpr1n))/2
+let ti_cm = (100u-inj_cm)/inj_cm
 alter vpr1p acmag = 1
 alter vpr1n acmag = 1
 alter @vpr1n[acphase] = 0
+alter iin1p acmag = 50u
+alter iin1n acmag = 50u
+alter @iin1n[acphase] = 180
 ac dec 10 10k 1g
-let tv = -(v(o1p)+v(o1n))/(v(r1p)+v(r1n))
+let tv_cm = -(v(o1p)+v(o1n))/(v(r1p)+v(r1n))
+let inj_dm = (i(vpr1p)-i(vpr1n))/2
+let ti_dm = (50u-inj_dm)/inj_dm
+let loop_db = db(tian(ac1.tv_dm, ti_dm))
+let loop_pm = 180 + 180/pi*cph(tian(ac1.tv_dm, ti_dm))
+let cm_loop_db = db(tian(tv_cm, ac1.ti_cm))
+let cm_loop_pm = 180 + 180/pi*cph(tian(tv_cm, ac1.ti_cm))
+meas ac gain1 find loop_db at=10k
+meas ac ugf1 when loop_db=0
+meas ac pm1 find loop_pm when loop_db=0
+meas ac cm_pm1 find cm_loop_pm when cm_loop_db=0
 alter vpr1p acmag = 0
 alter vpr1n acmag = 0
-alter iin1p acmag = 1
-alter iin1n acmag = 1
-alter @iin1n[acphase] = 0
-ac dec 10 10k 1g
-let inj = (i(vpr1p)+i(vpr1n))/2
-let ti = (1-inj)/inj
-let tcm = (ac3.tv*ti-1)/(ac3.tv+ti+2)
 alter iin1p acmag = 0
 alter iin1n acmag = 0
 alter @iin1n[acphase] = 0
-let gcm = db(tcm)
-let pcm = 180 + 180/pi*cph(tcm)
-meas ac cm_pm1_s find pcm when gcm=0
 
 * STAGE 3
-* Differential voltage, then current
+* Differential voltage with common-mode current, then differential current with common-mode voltage.
+* The halves are symmetric, so each mode sees only its own injection. The currents are scaled so that
+* both injections move their nodes by similar amounts, because a small asymmetry (the first-stage
+* common-mode switch sits on one side) would otherwise let the larger one leak into the other mode.
 alter vpr3p acmag = 0.5
 alter vpr3n acmag = 0.5
 alter @vpr3n[acphase] = 180
+alter iin3p acmag = 100u
+alter iin3n acmag = 100u
 ac dec 10 10k 1g
-let tv = -(v(o3p)-v(o3n))/(v(r3p)-v(r3n))
-alter vpr3p acmag = 0
-alter vpr3n acmag = 0
-alter iin3p acmag = 0.5
-alter iin3n acmag = 0.5
-alter @iin3n[acphase] = 180
-ac dec 10 10k 1g
-let inj = (i(vpr3p)-i(vpr3n))/2
-let ti = (0.5-inj)/inj
-let tdm = (ac5.tv*ti-1)/(ac5.tv+ti+2)
-alter iin3p acmag = 0
-alter iin3n acmag = 0
-alter @iin3n[acphase] = 0
-let gdm = db(tdm)
-let pdm = 180 + 180/pi*cph(tdm)
-meas ac gain3_s find gdm at=10k
-meas ac ugf3_s when gdm=0
-meas ac pm3_s find pdm when gdm=0
-let ugf3_mhz_s = ugf3_s/1e6
-* Common-mode voltage, then current
+let tv_dm = -(v(o3p)-v(o3n))/(v(r3p)-v(r3n))
+let inj_cm = (i(vpr3p)+i(vpr3n))/2
+let ti_cm = (100u-inj_cm)/inj_cm
 alter vpr3p acmag = 1
 alter vpr3n acmag = 1
 alter @vpr3n[acphase] = 0
+alter iin3p acmag = 50u
+alter iin3n acmag = 50u
+alter @iin3n[acphase] = 180
 ac dec 10 10k 1g
-let tv = -(v(o3p)+v(o3n))/(v(r3p)+v(r3n))
+let tv_cm = -(v(o3p)+v(o3n))/(v(r3p)+v(r3n))
+let inj_dm = (i(vpr3p)-i(vpr3n))/2
+let ti_dm = (50u-inj_dm)/inj_dm
+let loop_db = db(tian(ac3.tv_dm, ti_dm))
+let loop_pm = 180 + 180/pi*cph(tian(ac3.tv_dm, ti_dm))
+let cm_loop_db = db(tian(tv_cm, ac3.ti_cm))
+let cm_loop_pm = 180 + 180/pi*cph(tian(tv_cm, ac3.ti_cm))
+meas ac gain3 find loop_db at=10k
+meas ac ugf3 when loop_db=0
+meas ac pm3 find loop_pm when loop_db=0
+meas ac cm_pm3 find cm_loop_pm when cm_loop_db=0
 alter vpr3p acmag = 0
 alter vpr3n acmag = 0
-alter iin3p acmag = 1
-alter iin3n acmag = 1
-alter @iin3n[acphase] = 0
-ac dec 10 10k 1g
-let inj = (i(vpr3p)+i(vpr3n))/2
-let ti = (1-inj)/inj
-let tcm = (ac7.tv*ti-1)/(ac7.tv+ti+2)
 alter iin3p acmag = 0
 alter iin3n acmag = 0
 alter @iin3n[acphase] = 0
-let gcm = db(tcm)
-let pcm = 180 + 180/pi*cph(tcm)
-meas ac cm_pm3_s find pcm when gcm=0
-
 alter vsel_s1 dc = 0
 alter vsel_s3 dc = 0
 
 * EVEN STAGES, CLOCK HELD HIGH
 alter vclock dc = $&vdd_hold
-alter vv_ph1 dc = $&vdd_hold
-alter vv_ph1b dc = 0
-alter vv_ph1e dc = $&vdd_hold
-alter vv_ph1eb dc = 0
-alter vv_ph2 dc = 0
-alter vv_ph2b dc = $&vdd_hold
-alter vv_ph2e dc = 0
-alter vv_ph2eb dc = $&vdd_hold
 alter vsel_s2 dc = 1
 alter vsel_s8 dc = 1
-op
-let voc_now = (v(r2p)+v(r2n))/2
-set voc2_held = "$&voc_now"
-let voc_now = (v(r8p)+v(r8n))/2
-set voc8_held = "$&voc_now"
-setplot const
-let voc2_op_v = $voc2_held
-let cm2_error_mv = 1000*abs(voc2_op_v - voc2_ran)
-let voc8_op_v = $voc8_held
-let cm8_error_mv = 1000*abs(voc8_op_v - voc8_ran)
 
 * STAGE 2
-* Differential voltage, then current
+* Differential voltage with common-mode current, then differential current with common-mode voltage.
+* The halves are symmetric, so each mode sees only its own injection. The currents are scaled so that
+* both injections move their nodes by similar amounts, because a small asymmetry (the first-stage
+* common-mode switch sits on one side) would otherwise let the larger one leak into the other mode.
 alter vpr2p acmag = 0.5
 alter vpr2n acmag = 0.5
 alter @vpr2n[acphase] = 180
+alter iin2p acmag = 100u
+alter iin2n acmag = 100u
 ac dec 10 10k 1g
-let tv = -(v(o2p)-v(o2n))/(v(r2p)-v(r2n))
-alter vpr2p acmag = 0
-alter vpr2n acmag = 0
-alter iin2p acmag = 0.5
-alter iin2n acmag = 0.5
-alter @iin2n[acphase] = 180
-ac dec 10 10k 1g
-let inj = (i(vpr2p)-i(vpr2n))/2
-let ti = (0.5-inj)/inj
-let tdm = (ac9.tv*ti-1)/(ac9.tv+ti+2)
-alter iin2p acmag = 0
-alter iin2n acmag = 0
-alter @iin2n[acphase] = 0
-let gdm = db(tdm)
-let pdm = 180 + 180/pi*cph(tdm)
-meas ac gain2_s find gdm at=10k
-meas ac ugf2_s when gdm=0
-meas ac pm2_s find pdm when gdm=0
-let ugf2_mhz_s = ugf2_s/1e6
-* Common-mode voltage, then current
+let tv_dm = -(v(o2p)-v(o2n))/(v(r2p)-v(r2n))
+let inj_cm = (i(vpr2p)+i(vpr2n))/2
+let ti_cm = (100u-inj_cm)/inj_cm
 alter vpr2p acmag = 1
 alter vpr2n acmag = 1
 alter @vpr2n[acphase] = 0
+alter iin2p acmag = 50u
+alter iin2n acmag = 50u
+alter @iin2n[acphase] = 180
 ac dec 10 10k 1g
-let tv = -(v(o2p)+v(o2n))/(v(r2p)+v(r2n))
+let tv_cm = -(v(o2p)+v(o2n))/(v(r2p)+v(r2n))
+let inj_dm = (i(vpr2p)-i(vpr2n))/2
+let ti_dm = (50u-inj_dm)/inj_dm
+let loop_db = db(tian(ac5.tv_dm, ti_dm))
+let loop_pm = 180 + 180/pi*cph(tian(ac5.tv_dm, ti_dm))
+let cm_loop_db = db(tian(tv_cm, ac5.ti_cm))
+let cm_loop_pm = 180 + 180/pi*cph(tian(tv_cm, ac5.ti_cm))
+meas ac gain2 find loop_db at=10k
+meas ac ugf2 when loop_db=0
+meas ac pm2 find loop_pm when loop_db=0
+meas ac cm_pm2 find cm_loop_pm when cm_loop_db=0
 alter vpr2p acmag = 0
 alter vpr2n acmag = 0
-alter iin2p acmag = 1
-alter iin2n acmag = 1
-alter @iin2n[acphase] = 0
-ac dec 10 10k 1g
-let inj = (i(vpr2p)+i(vpr2n))/2
-let ti = (1-inj)/inj
-let tcm = (ac11.tv*ti-1)/(ac11.tv+ti+2)
 alter iin2p acmag = 0
 alter iin2n acmag = 0
 alter @iin2n[acphase] = 0
-let gcm = db(tcm)
-let pcm = 180 + 180/pi*cph(tcm)
-meas ac cm_pm2_s find pcm when gcm=0
 
 * STAGE 8
-* Differential voltage, then current
+* Differential voltage with common-mode current, then differential current with common-mode voltage.
+* The halves are symmetric, so each mode sees only its own injection. The currents are scaled so that
+* both injections move their nodes by similar amounts, because a small asymmetry (the first-stage
+* common-mode switch sits on one side) would otherwise let the larger one leak into the other mode.
 alter vpr8p acmag = 0.5
 alter vpr8n acmag = 0.5
 alter @vpr8n[acphase] = 180
+alter iin8p acmag = 100u
+alter iin8n acmag = 100u
 ac dec 10 10k 1g
-let tv = -(v(o8p)-v(o8n))/(v(r8p)-v(r8n))
-alter vpr8p acmag = 0
-alter vpr8n acmag = 0
-alter iin8p acmag = 0.5
-alter iin8n acmag = 0.5
-alter @iin8n[acphase] = 180
-ac dec 10 10k 1g
-let inj = (i(vpr8p)-i(vpr8n))/2
-let ti = (0.5-inj)/inj
-let tdm = (ac13.tv*ti-1)/(ac13.tv+ti+2)
-alter iin8p acmag = 0
-alter iin8n acmag = 0
-alter @iin8n[acphase] = 0
-let gdm = db(tdm)
-let pdm = 180 + 180/pi*cph(tdm)
-meas ac gain8_s find gdm at=10k
-meas ac ugf8_s when gdm=0
-meas ac pm8_s find pdm when gdm=0
-let ugf8_mhz_s = ugf8_s/1e6
-* Common-mode voltage, then current
+let tv_dm = -(v(o8p)-v(o8n))/(v(r8p)-v(r8n))
+let inj_cm = (i(vpr8p)+i(vpr8n))/2
+let ti_cm = (100u-inj_cm)/inj_cm
 alter vpr8p acmag = 1
 alter vpr8n acmag = 1
 alter @vpr8n[acphase] = 0
+alter iin8p acmag = 50u
+alter iin8n acmag = 50u
+alter @iin8n[acphase] = 180
 ac dec 10 10k 1g
-let tv = -(v(o8p)+v(o8n))/(v(r8p)+v(r8n))
+let tv_cm = -(v(o8p)+v(o8n))/(v(r8p)+v(r8n))
+let inj_dm = (i(vpr8p)-i(vpr8n))/2
+let ti_dm = (50u-inj_dm)/inj_dm
+let loop_db = db(tian(ac7.tv_dm, ti_dm))
+let loop_pm = 180 + 180/pi*cph(tian(ac7.tv_dm, ti_dm))
+let cm_loop_db = db(tian(tv_cm, ac7.ti_cm))
+let cm_loop_pm = 180 + 180/pi*cph(tian(tv_cm, ac7.ti_cm))
+meas ac gain8 find loop_db at=10k
+meas ac ugf8 when loop_db=0
+meas ac pm8 find loop_pm when loop_db=0
+meas ac cm_pm8 find cm_loop_pm when cm_loop_db=0
 alter vpr8p acmag = 0
 alter vpr8n acmag = 0
-alter iin8p acmag = 1
-alter iin8n acmag = 1
-alter @iin8n[acphase] = 0
-ac dec 10 10k 1g
-let inj = (i(vpr8p)+i(vpr8n))/2
-let ti = (1-inj)/inj
-let tcm = (ac15.tv*ti-1)/(ac15.tv+ti+2)
 alter iin8p acmag = 0
 alter iin8n acmag = 0
 alter @iin8n[acphase] = 0
-let gcm = db(tcm)
-let pcm = 180 + 180/pi*cph(tcm)
-meas ac cm_pm8_s find pcm when gcm=0
-
 alter vsel_s2 dc = 0
 alter vsel_s8 dc = 0
 
 * RESULTS
 * Stage 3 figures are the worse of stages 3 and 8, which share mdac3.
 setplot const
-let pm1_v = ac2.pm1_s
-let cm_pm1_v = ac4.cm_pm1_s
-let gain1_v = ac2.gain1_s
-let ugf1_v = ac2.ugf1_mhz_s
-let pm2_v = ac10.pm2_s
-let cm_pm2_v = ac12.cm_pm2_s
-let gain2_v = ac10.gain2_s
-let ugf2_v = ac10.ugf2_mhz_s
-let pm3_v = ac6.pm3_s
-let cm_pm3_v = ac8.cm_pm3_s
-let gain3_v = ac6.gain3_s
-let ugf3_v = ac6.ugf3_mhz_s
-let pm8_v = ac14.pm8_s
-let cm_pm8_v = ac16.cm_pm8_s
-let gain8_v = ac14.gain8_s
-let ugf8_v = ac14.ugf8_mhz_s
+let voc1_op_v = (op1.v(r1p) + op1.v(r1n))/2
+let cm1_error_mv = 1000*max(abs(voc1_op_v - voc1_ran), abs((op2.v(r1p) + op2.v(r1n))/2 - voc1_ran))
+let voc2_op_v = (op5.v(r2p) + op5.v(r2n))/2
+let cm2_error_mv = 1000*max(abs(voc2_op_v - voc2_ran), abs((op6.v(r2p) + op6.v(r2n))/2 - voc2_ran))
+let voc3_op_v = (op3.v(r3p) + op3.v(r3n))/2
+let cm3_error_mv = 1000*max(abs(voc3_op_v - voc3_ran), abs((op4.v(r3p) + op4.v(r3n))/2 - voc3_ran))
+let voc8_op_v = (op7.v(r8p) + op7.v(r8n))/2
+let cm8_error_mv = 1000*max(abs(voc8_op_v - voc8_ran), abs((op8.v(r8p) + op8.v(r8n))/2 - voc8_ran))
+let pm1_v = ac2.pm1
+let pm3_v = ac4.pm3
+let pm2_v = ac6.pm2
+let pm8_v = ac8.pm8
+let cm_pm1_v = ac2.cm_pm1
+let cm_pm3_v = ac4.cm_pm3
+let cm_pm2_v = ac6.cm_pm2
+let cm_pm8_v = ac8.cm_pm8
+let gain1_v = ac2.gain1
+let gain3_v = ac4.gain3
+let gain2_v = ac6.gain2
+let gain8_v = ac8.gain8
+let ugf1_v = ac2.ugf1/1e6
+let ugf3_v = ac4.ugf3/1e6
+let ugf2_v = ac6.ugf2/1e6
+let ugf8_v = ac8.ugf8/1e6
 let pm1_deg = pm1_v
 let pm2_deg = pm2_v
 let pm3_deg = min(pm3_v, pm8_v)
@@ -689,6 +601,7 @@ let ugf2_mhz = ugf2_v
 let ugf3_mhz = min(ugf3_v, ugf8_v)
 print pm1_deg pm2_deg pm3_deg cm_pm1_deg cm_pm2_deg cm_pm3_deg
 print gain1_db gain2_db gain3_db ugf1_mhz ugf2_mhz ugf3_mhz
+print pm8_v cm_pm8_v gain8_v ugf8_v
 print voc1_op_v voc2_op_v voc3_op_v voc8_op_v cm1_error_mv cm2_error_mv cm3_error_mv cm8_error_mv
 
 * An operating point whose output common mode is more than 10 mV off the run is not the circuit that

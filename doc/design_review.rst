@@ -90,3 +90,72 @@ finding here. A finding marked "not yet covered" names the work that will cover 
      - The switch budget is -65 dBc at every corner, judged by its own row. The model's sndr_db will take the
        distortion simulated at its corner.
      - input_switch (row input_switch_thd) at every corner. The model part is not yet covered.
+
+Review of the first cut
+-----------------------
+
+The first cut was read against the specification and the plan, and one whole sign-off run was made on a clean
+clone. Each finding below failed or could fail in that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The converter did not finish within its 45-minute limit at any corner, so function_typ, enob, startup and
+       power had no value. The same deck converted in 105 minutes of one core at tt.
+     - blocker
+     - xtrtol=7 undoes the trtol cut that d_cosim triggers, gear at reltol=1e-3, a pre-roll of 14 cycles from the
+       measured start-up and latency, the stage-8 dummy without its OTA, and a clock-generator input stage that no
+       longer stops the transient.
+     - converter at every corner, with its run time in the CI log; function_typ.
+   * - C2
+     - Decks that started from DC supplies failed their operating point at xclock.clk_n or reached it only by the
+       transient fallback, so some rows gave no value or a value from a metastable latch.
+     - blocker
+     - Every deck starts from a supply ramp and reads after the common-mode loops have settled. The clock
+       generator's input stage lost the cross-coupled pair that made it a Schmitt trigger. CI fails when any run
+       log shows "Transient op".
+     - every bench at every corner; the check in .ci/run.
+   * - C3
+     - stage1_gain took about 170 s a sample, and the whole run over 500 core-minutes, far beyond a 2-core machine
+       in 120 minutes.
+     - blocker
+     - The whole run is budgeted at 200 core-minutes, and each bench is cut to its share and timed.
+     - the CI log's wall time and each bench's run time. See signoff/pending for any share not yet met.
+   * - C4
+     - The OTA output is not reset while sampling, so the settling step was 0.96 V at ss_cold, and a larger step
+       read as a smaller relative error.
+     - major
+     - settle_error_pct is referred to Vref (0.6 V); the deck prints the residue at the start of amplification and
+       the error after an over-range recovery (1.2 times full scale, then mid-scale).
+     - stage1_settling at every corner.
+   * - C5
+     - The comparator bench could not fail for a swapped or dead comparator, because a pinned bisection gives the
+       same offset in every sample and a sigma of zero.
+     - major
+     - The deck voids the run when a search ends within one step of a bound, and the row comparator_systematic
+       holds the nominal offset to 10 mV.
+     - comparator at every corner; the planted fault comparator_swapped_inputs.
+   * - C6
+     - input_switch printed thd_dbc, but no row judged it, so the bench was skipped.
+     - major
+     - The row input_switch_thd, at most -65 dBc at every corner.
+     - input_switch at every corner.
+   * - C7
+     - The stage-8 dummy was a whole mdac3 with its OTA, burning current and adding about 90 devices.
+     - minor
+     - The dummy is the mdac3 input network alone (stage8_load).
+     - loops (pm3 of stage 8) and the converter's power.
+   * - C8
+     - The documents describe a folded-cascode OTA and transmission-gate sampling switches, while the cells hold a
+       two-stage OTA and a bootstrapped stage-1 switch.
+     - minor
+     - The documents describe what is built. The datasheet gives both departures with the figures that forced
+       them.
+     - README. The datasheet is not written yet (signoff/pending).

@@ -8,6 +8,11 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
 - **Slow edges.** The first output drivers were about 2.5 times too weak and gave 350 ps edges at tt into 1.12 pF. The final drivers are now sized to their loads (32/80 um on ph1).
 - **Early phase rose first.** ph1e rose 180 ps before ph1 because its driver was strong for its load. The driver-to-load ratios are now equal, and the main phase uses a copy of the early phase's gate with one input tied.
 - **Complement skew.** With the phase gate driving the complement's final stage directly, the complement led by 35 to 68 ps with slow edges, and the cross-coupled pair could not pull it in. One inverter with a strong pull-up was added in the complement path, and the cross-coupled pairs are 0.4 of the final driver. Skew is now 14 to 32 ps.
+- **Schmitt trigger at the input.** A weak cross-coupled pair across clk_n and clk_t made the input buffer a
+  latch with hysteresis. Its flip at the threshold stopped the converter transient with "timestep too small"
+  (node xclock.clk_n, at 655.9 ns at tt, gear, reltol=1e-3) and is the likely cause of the failed DC operating
+  points seen earlier on the same node. The pair was removed; clk_t trails clk_n by one inverter, and every
+  clockgen figure moved by under 1 ps.
 - **Unequal delay-cell loads.** Phase gates sized differently in the two branches loaded the delay cells unequally (0.43 against 0.34 ns of lead), which breaks the matching of the branches. Both branches now have identical phase gates.
 
 ## Correction logic
@@ -23,3 +28,51 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
 - **Hysteresis.** SR NANDs sized for drive (0.6 um) gave 1.5 mV of hysteresis. 0.4 um raw-driven PMOS and raw-driven NMOS at the rail bring it to 0.5 to 0.75 mV.
 - **Solver error read as offset.** At reltol=1e-4 a 0 V source moved the trip point by 1 mV. The comparator testbench sets reltol=1e-5 (about 0.2 mV).
 - **Tap kickback.** With 2 pF on a tap, one comparator dipped it by 2.2 mV, and eight would give about 17 mV. t1p and t1n now carry 10 pF.
+
+## Converter testbench
+
+- **Run time.** The first cut took 105 minutes of one core at tt. The d_cosim instance makes ngspice reduce trtol
+  from 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices"), which quadrupled the accepted timepoints. The deck
+  sets xtrtol=7. With gear at reltol=1e-3 and a pre-roll of 14 cycles set from the measured start-up and latency,
+  6 cycles cost 155 s instead of 508 s on the same loaded machine.
+- **Trapezoidal integration.** trap at reltol=1e-3 was faster again (107 s for 6 cycles), but stopped with
+  "timestep too small" in cycle 17 right after a falling clk edge, and again in cycle 8 after the clock-generator
+  fix. The deck uses gear.
+- **Looser charge tolerance and a long maximum step.** chgtol=1e-13 and a 10 ns maximum step each stopped the
+  transient with "timestep too small" within two cycles, so both stay at their defaults.
+- **Stage-8 dummy load.** The dummy was a whole mdac3 with its OTA and common-mode loop. It is now the input
+  network alone (cells/levels/dummy.sp), which removes 77 transistors and the OTA current.
+
+## Comparator, input-switch and clock testbenches
+
+- **One ramped run per decision.** From a supply ramp, a whole run per decision cost about 690 timepoints and
+  20 s a sample. The three trip-point searches now share each run, with a 5 ns step ceiling between decisions
+  and reltol=3e-5.
+- **A pinned search passed.** ngspice's echo keeps the quotes when it expands a vector of several elements, so
+  the error line of a search pinned at its bound began with a quote and the run was not voided. The message now
+  expands scalars only.
+- **Input-switch settling guard.** The spread of the output common mode read 7.5 mV at tt and 34 mV at ss_cold,
+  from the residue and not from settling. The guard now compares the top-plate common mode over the two halves of
+  the record.
+- **A static switch bench.** The first input-switch bench held the switch on without sampling and read -102 dBc.
+  The clocked bench, which measures the held samples, reads -72.5 dBc at tt.
+- **Forced 20 ps step.** The clock-generator bench spent 52 s on a forced 20 ps step. A 1 ns ceiling gives the
+  same figures within 1 ps in about 11 s.
+
+## Loop testbench
+
+- **Separate clock supply.** The first deck worked round the failed operating point with its own clock supply
+  and 1 milliohm links to the phase nets. It now starts from the common supply ramp, and `optran 1 1 1 0 10u 0`
+  turns off ngspice's transient fallback, so a failed operating point stops the deck instead of passing.
+- **Slow transient.** 500 ns at reltol=1e-4 took 228 s at tt. The transient now runs at reltol=1e-3 and the
+  operating points at 1e-4; the margins move by 0.03 degrees or less.
+- **Summing nodes not yet settled.** Odd stages read in cycle 4 had summing nodes 12 to 18 mV off their final
+  value (pm3 0.33 degrees high, loop gain 0.84 dB low). Every stage is now read in cycle 5.
+- **An operating point per sweep.** Every ac analysis solves the held operating point again, by gmin stepping
+  because direct Newton diverges. The sweeps were halved by injecting the differential and common-mode tests
+  together.
+- **Mixed injections leaked.** Injections of 0.5 V and 1 A leaked from one mode into the other through the
+  one-sided first-stage switch (xsd), so pm3 read 47.6 degrees instead of 73.5. The currents are scaled to
+  100 uA and 50 uA, and the mixed sweeps agree with separate injections within 0.02 degrees at tt.
+- **S-parameter analysis.** ngspice's sp analysis would give every injection from one operating point, but it
+  took 126 s for 9 ports and hung at 16, and `meas sp` crashed. It is not used.
