@@ -3,63 +3,129 @@ Bedra stage-1 residue settling, full-scale negative then full-scale positive
 .include ../cells/levels/stage2.sp
 
 * SHARED BLOCKS
-xclock clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 clockgen
 xbias ibias vbp vbpc vbnc vbn vcmi vdd 0 bias
 xladder refp refn vcm t1p t1n t2p t2n vdd 0 ladder
 
 * STAGE 1 AND ITS LOAD
+* The whole stage 2 is kept, because its capacitors start each stage-1 amplification from the DAC
+* levels and its own output. Its input network alone moved settle_error_pct at ss from 0.0028% to 0.0071%.
 xs1 vinp vinn r1p r1n hi1 lo1 refp refn vcm t1p t1n ph1 ph1b ph1e ph1eb ph2 ph2b vbp vbpc vbnc vbn vcmi vdd 0 stage1
 xs2 r1p r1n r2p r2n hi2 lo2 refp refn vcm t1p t1n ph2 ph2b ph2e ph2eb ph1 ph1b vbp vbpc vbnc vbn vcmi vdd 0 stage2
 
-* SUPPLY AND REFERENCES
-vvdd vdd 0 {vdd}
-vrefp refp_source 0 0.85
-vrefn refn_source 0 0.25
-vvcm vcm_source 0 0.55
+* SUPPLY RAMP
+vvdd vdd 0 pwl(0 0 100n {vdd})
+vrefp refp_source 0 pwl(0 0 100n 0.85)
+vrefn refn_source 0 pwl(0 0 100n 0.25)
+vvcm vcm_source 0 pwl(0 0 100n 0.55)
 rrefp refp_source refp 25
 rrefn refn_source refn 25
 rvcm vcm_source vcm 25
-vibias ibias_supply 0 {vdd}
-iibias ibias_supply ibias 20u
+vibias ibias_source 0 pwl(0 0 100n {vdd})
+iibias ibias_source ibias pwl(0 0 100n 20u)
 
-* CLOCK
-* Four cycles at 55% duty, then a fifth whose low phase, stage 1's amplification, lasts 400 ns for the final value.
-vclock clk_source 0 pwl(0 0 0.1n {vdd} 55n {vdd} 55.1n 0 100n 0 100.1n {vdd} 155n {vdd} 155.1n 0
-+ 200n 0 200.1n {vdd} 255n {vdd} 255.1n 0 300n 0 300.1n {vdd} 355n {vdd} 355.1n 0
-+ 400n 0 400.1n {vdd} 455n {vdd} 455.1n 0 855n 0 855.1n {vdd})
-rclock clk_source clk 50
+* PHASES
+* Sources stand in for the clock generator with its timing at ss, the slowest corner, which serves
+* every corner: 2.4 ns between phases, early phases falling 1.1 ns ahead, 200 ps edges. Clocking
+* starts after the ramp, and the complements are referred to vdd so that they follow it. Cycles
+* start every 100 ns from 100 ns, except that the amplification phases of cycles 5 and 7 last
+* 400 ns for the final value.
+vph1 ph1_source 0 pwl(0 0 105.5n 0 105.7n {vdd} 158n {vdd} 158.2n 0 205.5n 0 205.7n {vdd} 258n {vdd}
++ 258.2n 0 305.5n 0 305.7n {vdd} 358n {vdd} 358.2n 0 405.5n 0 405.7n {vdd} 458n {vdd} 458.2n 0
++ 505.5n 0 505.7n {vdd} 558n {vdd} 558.2n 0 960.5n 0 960.7n {vdd} 1013n {vdd} 1013.2n 0 1060.5n 0
++ 1060.7n {vdd} 1113n {vdd} 1113.2n 0)
+vph1b ph1b_source vdd pwl(0 0 105.5n 0 105.7n {-vdd} 158n {-vdd} 158.2n 0 205.5n 0 205.7n {-vdd}
++ 258n {-vdd} 258.2n 0 305.5n 0 305.7n {-vdd} 358n {-vdd} 358.2n 0 405.5n 0 405.7n {-vdd}
++ 458n {-vdd} 458.2n 0 505.5n 0 505.7n {-vdd} 558n {-vdd} 558.2n 0 960.5n 0 960.7n {-vdd}
++ 1013n {-vdd} 1013.2n 0 1060.5n 0 1060.7n {-vdd} 1113n {-vdd} 1113.2n 0)
+vph1e ph1e_source 0 pwl(0 0 105.5n 0 105.7n {vdd} 156.9n {vdd} 157.1n 0 205.5n 0 205.7n {vdd}
++ 256.9n {vdd} 257.1n 0 305.5n 0 305.7n {vdd} 356.9n {vdd} 357.1n 0 405.5n 0 405.7n {vdd}
++ 456.9n {vdd} 457.1n 0 505.5n 0 505.7n {vdd} 556.9n {vdd} 557.1n 0 960.5n 0 960.7n {vdd}
++ 1011.9n {vdd} 1012.1n 0 1060.5n 0 1060.7n {vdd} 1111.9n {vdd} 1112.1n 0)
+vph1eb ph1eb_source vdd pwl(0 0 105.5n 0 105.7n {-vdd} 156.9n {-vdd} 157.1n 0 205.5n 0 205.7n {-vdd}
++ 256.9n {-vdd} 257.1n 0 305.5n 0 305.7n {-vdd} 356.9n {-vdd} 357.1n 0 405.5n 0 405.7n {-vdd}
++ 456.9n {-vdd} 457.1n 0 505.5n 0 505.7n {-vdd} 556.9n {-vdd} 557.1n 0 960.5n 0 960.7n {-vdd}
++ 1011.9n {-vdd} 1012.1n 0 1060.5n 0 1060.7n {-vdd} 1111.9n {-vdd} 1112.1n 0)
+vph2 ph2_source 0 pwl(0 0 160.45n 0 160.65n {vdd} 203n {vdd} 203.2n 0 260.45n 0 260.65n {vdd}
++ 303n {vdd} 303.2n 0 360.45n 0 360.65n {vdd} 403n {vdd} 403.2n 0 460.45n 0 460.65n {vdd} 503n {vdd}
++ 503.2n 0 560.45n 0 560.65n {vdd} 958n {vdd} 958.2n 0 1015.45n 0 1015.65n {vdd} 1058n {vdd}
++ 1058.2n 0 1115.45n 0 1115.65n {vdd})
+vph2b ph2b_source vdd pwl(0 0 160.45n 0 160.65n {-vdd} 203n {-vdd} 203.2n 0 260.45n 0 260.65n {-vdd}
++ 303n {-vdd} 303.2n 0 360.45n 0 360.65n {-vdd} 403n {-vdd} 403.2n 0 460.45n 0 460.65n {-vdd}
++ 503n {-vdd} 503.2n 0 560.45n 0 560.65n {-vdd} 958n {-vdd} 958.2n 0 1015.45n 0 1015.65n {-vdd}
++ 1058n {-vdd} 1058.2n 0 1115.45n 0 1115.65n {-vdd})
+vph2e ph2e_source 0 pwl(0 0 160.45n 0 160.65n {vdd} 201.9n {vdd} 202.1n 0 260.45n 0 260.65n {vdd}
++ 301.9n {vdd} 302.1n 0 360.45n 0 360.65n {vdd} 401.9n {vdd} 402.1n 0 460.45n 0 460.65n {vdd}
++ 501.9n {vdd} 502.1n 0 560.45n 0 560.65n {vdd} 956.9n {vdd} 957.1n 0 1015.45n 0 1015.65n {vdd}
++ 1056.9n {vdd} 1057.1n 0 1115.45n 0 1115.65n {vdd})
+vph2eb ph2eb_source vdd pwl(0 0 160.45n 0 160.65n {-vdd} 201.9n {-vdd} 202.1n 0 260.45n 0
++ 260.65n {-vdd} 301.9n {-vdd} 302.1n 0 360.45n 0 360.65n {-vdd} 401.9n {-vdd} 402.1n 0 460.45n 0
++ 460.65n {-vdd} 501.9n {-vdd} 502.1n 0 560.45n 0 560.65n {-vdd} 956.9n {-vdd} 957.1n 0 1015.45n 0
++ 1015.65n {-vdd} 1056.9n {-vdd} 1057.1n 0 1115.45n 0 1115.65n {-vdd})
+rph1 ph1_source ph1 50
+rph1b ph1b_source ph1b 50
+rph1e ph1e_source ph1e 50
+rph1eb ph1eb_source ph1eb 50
+rph2 ph2_source ph2 50
+rph2b ph2b_source ph2b 50
+rph2e ph2e_source ph2e 50
+rph2eb ph2eb_source ph2eb 50
 
+* PHASE WIRE LOADS
+cw_ph1 ph1 0 120f $ wire 1200 um, along the pipeline
+cw_ph1b ph1b 0 120f
+cw_ph1e ph1e 0 120f
+cw_ph1eb ph1eb 0 120f
+cw_ph2 ph2 0 120f
+cw_ph2b ph2b 0 120f
+cw_ph2e ph2e 0 120f
+cw_ph2eb ph2eb 0 120f
 
 * INPUT
-* Full scale negative until the sample of cycle 3, then full scale positive for cycle 4.
-vinp inp_source vcm pwl(0 -0.3 402n -0.3 402.1n 0.3)
-vinn inn_source vcm pwl(0 0.3 402n 0.3 402.1n -0.3)
+* Mid-scale while the common-mode loops settle, 1.2 times full scale in cycle 4, mid-scale in cycle 5,
+* full-scale negative in cycle 6 and full-scale positive in cycle 7.
+vinp inp_source vcm pwl(0 0 380n 0 380.1n 0.36 480n 0.36 480.1n 0 935n 0 935.1n -0.3 1035n -0.3 1035.1n 0.3)
+vinn inn_source vcm pwl(0 0 380n 0 380.1n -0.36 480n -0.36 480.1n 0 935n 0 935.1n 0.3 1035n 0.3 1035.1n -0.3)
 rinp inp_source vinp 50
 rinn inn_source vinn 50
 
 .save v(r1p) v(r1n) v(ph2) v(xs1.hi_ready) v(xs1.lo_ready)
 
 .control
-tran 0.1n 860n
+tran 10n 1510n
+rusage trantime tranpoints traniter
 let half = vecmax(v(ph2)) / 2
 let residue = v(r1p) - v(r1n)
+let full_scale = 0.6
 
-* AMPLIFICATION START AND DAC EDGE
-meas tran amplify_start when v(ph2)=$&half rise=1 td=440n
-meas tran ready_hi when v(xs1.hi_ready)=$&half rise=1 td=440n
-meas tran ready_lo when v(xs1.lo_ready)=$&half rise=1 td=440n
-let dac_edge_ns = (max(amplify_start, max(ready_hi, ready_lo)) - amplify_start) * 1e9
-print dac_edge_ns
-
-* ERROR AFTER 40 NS
+* FULL-SCALE STEP
+meas tran amplify_start when v(ph2)=$&half rise=1 td=1105n
+meas tran ready_hi when v(xs1.hi_ready)=$&half rise=1 td=1105n
+meas tran ready_lo when v(xs1.lo_ready)=$&half rise=1 td=1105n
 let settled_from = amplify_start + 40n
-let final_at = amplify_start + 395n
-let window_end = amplify_start + 390n
+let window_end = amplify_start + 380n
+let final_at = amplify_start + 385n
 meas tran residue_start find residue at=$&amplify_start
 meas tran residue_final find residue at=$&final_at
 meas tran residue_high max residue from=$&settled_from to=$&window_end
 meas tran residue_low min residue from=$&settled_from to=$&window_end
-let settle_error_pct = max(residue_high - residue_final, residue_final - residue_low) / abs(residue_final - residue_start) * 100
-print settle_error_pct
+
+* OVER-RANGE RECOVERY
+meas tran recovery_start when v(ph2)=$&half rise=1 td=550n
+let recovery_from = recovery_start + 40n
+let recovery_end = recovery_start + 380n
+let recovery_at = recovery_start + 385n
+meas tran recovery_initial find residue at=$&recovery_start
+meas tran recovery_final find residue at=$&recovery_at
+meas tran recovery_high max residue from=$&recovery_from to=$&recovery_end
+meas tran recovery_low min residue from=$&recovery_from to=$&recovery_end
+
+* FIGURES
+* Errors are referred to the full-scale residue, not to the step, which depends on the previous sample.
+let dac_edge_ns = (max(amplify_start, max(ready_hi, ready_lo)) - amplify_start) * 1e9
+let ready_ns = (max(ready_hi, ready_lo) - amplify_start) * 1e9
+let settle_error_pct = max(residue_high - residue_final, residue_final - residue_low) / full_scale * 100
+let recovery_error_pct = max(recovery_high - recovery_final, recovery_final - recovery_low) / full_scale * 100
+print dac_edge_ns ready_ns residue_start residue_final recovery_initial recovery_final
+print recovery_error_pct settle_error_pct
 .endc
 .end

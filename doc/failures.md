@@ -76,3 +76,24 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
   100 uA and 50 uA, and the mixed sweeps agree with separate injections within 0.02 degrees at tt.
 - **S-parameter analysis.** ngspice's sp analysis would give every injection from one operating point, but it
   took 126 s for 9 ports and hung at 16, and `meas sp` crashed. It is not used.
+
+## Stage-1 testbenches
+
+- **Kickback in the reading.** The gain was read at the 50% crossing of the sampling edges, where the kickback of
+  the stage-1 and stage-2 comparators is already on the nodes, so a few ps of edge timing moved a region's figure
+  by up to 0.055%. Each input and residue is now read 0.5 ns before its edge; from 0.3 to 1 ns before, the
+  figure agrees within 0.001%.
+- **Run ended before the last edge.** stage1_gain stopped 1.4 ns before the last ph2e edge, so its last reading
+  failed. The run now ends after it.
+- **Final value after the run.** At ss the 400 ns amplification phase of stage1_settling read its final value
+  after the run had ended. The final value is now read at 385 ns and the window ends at 380 ns.
+- **Solver settings.** gear at reltol=1e-3 moved gain_error_pct by 0.036%, trap at reltol=1e-4 by 0.011% and trap
+  with trtol=20 by 0.088% (ringing), against gear at reltol=1e-5. Both stage-1 testbenches keep gear at
+  reltol=1e-4, which is within 0.006% of the reference.
+- **Mismatch draws follow the netlist.** Taking a block out ahead of stage 1 changes which mismatch draw each
+  device gets for a seed, so one seed's figure went from 0.0248% to 0.0512%. Seeds are compared only between
+  decks with the same devices up to stage 1; otherwise only spreads are compared.
+- **Input network as the settling load.** With stage2_load as its load, stage 2's bottom plates held the last
+  residue instead of the DAC levels, which changed the starting charge and moved settle_error_pct at ss from
+  0.0028% to 0.0071%. The settling testbench keeps the whole of stage 2; the gain testbench, which reads the
+  residue where stage 2 samples it, uses stage2_load.
