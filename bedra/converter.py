@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import subprocess
@@ -11,12 +10,14 @@ from bedra import spectrum
 
 PERIOD = 100e-9
 DUTY = 0.55
-PREROLL = 14  # start-up (4 cycles at tt) and latency (6), with 4 cycles to spare
+PREROLL = 18  # start-up (12 cycles at ss_cold, 3 to 4 elsewhere) and latency (6)
 POINTS = 64
 CYCLES = 31
 TOTAL = PREROLL + POINTS
 AMPLITUDE = 0.6 * 10 ** (-0.5 / 20)  # differential peak, -0.5 dBFS
 RAMP = 100e-9
+EDGE = 100e-12
+STEP_RESETS = (0.3e-9, 0.6e-9, 0.9e-9, 1.2e-9, 1.6e-9, 2.0e-9, 2.5e-9, 3.0e-9, 4.0e-9)  # after each clk edge
 RESET_CYCLES = 2
 SETTLED_V = 10e-3  # common-mode band that counts as settled, as in the loops testbench
 STAGES = 8
@@ -24,6 +25,8 @@ LEVELS = ["cells/levels/stage1.sp", "cells/levels/stage2.sp", "cells/levels/stag
           "cells/levels/top.sp", "benches/cosim/correction_cosim.sp"]
 COSIM = "build/rtl/bedra_correction.vvp"
 REFERENCES = {"refp": 0.85, "refn": 0.25, "vcm": 0.55}
+VREF = REFERENCES["refp"] - REFERENCES["refn"]
+FULL_SCALE_CODES = spectrum.FULL_SCALE_CODES
 SUPPLIES = ["vdd", *REFERENCES, "ibias"]
 
 
@@ -32,6 +35,18 @@ class BenchError(RuntimeError):
 
 
 # DECK
+
+def clock(vdd):
+    """clk at DUTY with 100 ps edges, as a PWL whose extra corners on the flat parts hold the time step short
+    while the comparators regenerate. A long step into a regeneration with d_cosim present could not be
+    recovered and stopped the run with 'timestep too small'."""
+    points = []
+    for cycle in range(TOTAL + 1):
+        for start, low, high in ((cycle * PERIOD, 0, vdd), (cycle * PERIOD + DUTY * PERIOD, vdd, 0)):
+            points += [(start, low), (start + EDGE, high)] + [(start + EDGE + hold, high) for hold in STEP_RESETS]
+    rows = [" ".join(f"{time:.6e} {level:g}" for time, level in points[n:n + 8]) for n in range(0, len(points), 8)]
+    return "vclock clk_source 0 pwl(\n+ " + "\n+ ".join(rows) + ")"
+
 
 def deck(root, header, netlist, vdd):
     fin = CYCLES / POINTS / PERIOD
@@ -56,7 +71,7 @@ def deck(root, header, netlist, vdd):
         f"iibias ibias_source ibias pwl(0 0 {RAMP} 20u)",
         "",
         "* CLOCK AND INPUT",
-        f"vclock clk_source 0 pulse(0 {vdd} 0 100p 100p {DUTY * PERIOD - 100e-12:.4g} {PERIOD})",
+        clock(vdd),
         "rclock clk_source clk 50",
         f"vinp inp_source vcm sin(0 {AMPLITUDE / 2:.6f} {fin:.6g})",
         f"vinn inn_source vcm sin(0 {-AMPLITUDE / 2:.6f} {fin:.6g})",
@@ -68,10 +83,10 @@ def deck(root, header, netlist, vdd):
         f"xcorrection clk rst_n {bits} f1 f2 f3 {' '.join(f'dout{n}' for n in range(10))} correction_cosim",
         "",
         "* RUN",
-        f".save {' '.join(saved)} v(xdut.ph1e) {' '.join(f'i(v{name})' for name in SUPPLIES)}",
+        f".save {' '.join(saved)} {' '.join(f'i(v{name})' for name in SUPPLIES)}",
         ".control",
         f"tran 2n {TOTAL * PERIOD:.4g}",
-        f"wrdata waves.txt {' '.join(saved)} v(xdut.ph1e) {' '.join(f'i(v{name})' for name in SUPPLIES)}",
+        f"wrdata waves.txt {' '.join(saved)} {' '.join(f'i(v{name})' for name in SUPPLIES)}",
         ".endc",
         ".end",
     ]
@@ -83,6 +98,8 @@ def deck(root, header, netlist, vdd):
 def read_waves(path, columns):
     """wrdata writes a time column before every vector."""
     try:
+        if not Path(path).stat().st_size:
+            raise BenchError(f"{path} is empty")
         table = np.loadtxt(path)
     except (OSError, ValueError) as error:
         raise BenchError(f"can't read {path}: {error}") from None
@@ -106,43 +123,49 @@ def codes(time, waves, vdd):
     return sum((level > 0.5).astype(int) << n for n, level in enumerate(bits))
 
 
+def amplified(time, waves, stage, side):
+    """A stage's output at the end of each amplification phase, one value a cycle.
+
+    Odd stages amplify while clk is low and even stages while it is high, so each is read just before its phase ends.
+    """
+    end = PERIOD - 2e-9 if stage % 2 else DUTY * PERIOD - 2e-9
+    return at(time, waves[f"r{stage}{side}"], np.arange(TOTAL) * PERIOD + end)
+
+
 def startup(time, waves):
-    """First cycle from which every OTA output common mode stays within SETTLED_V of its final value."""
+    """First cycle from which every OTA output common mode stays within SETTLED_V of the band it spans later on.
+
+    The output common mode moves with the residue by a few mV at tt and by tens of mV at the slow corners, so each
+    stage is held to the range it covers over the second half of the run rather than to one final value.
+    """
     worst = 0
     for stage in range(1, STAGES + 1):
-        # Odd stages amplify while clk is low, even stages while it is high: read each just before its phase ends.
-        end = PERIOD - 2e-9 if stage % 2 else DUTY * PERIOD - 2e-9
-        instants = np.arange(TOTAL) * PERIOD + end
-        common = (at(time, waves[f"r{stage}p"], instants) + at(time, waves[f"r{stage}n"], instants)) / 2
-        final = np.median(common[-10:])
-        outside = np.nonzero(np.abs(common - final) > SETTLED_V)[0]
+        common = (amplified(time, waves, stage, "p") + amplified(time, waves, stage, "n")) / 2
+        steady = common[TOTAL // 2:]
+        outside = np.nonzero((common < steady.min() - SETTLED_V) | (common > steady.max() + SETTLED_V))[0]
         worst = max(worst, outside[-1] + 1 if outside.size else 0)
     return worst
 
 
-def sampling_delay(time, waves):
-    """Mean time of the stage-1 sampling edge (falling ph1e) after each rising clk edge, over the record."""
-    level = waves["ph1e"]
-    half = level.max() / 2
-    falls = np.nonzero((level[:-1] >= half) & (level[1:] < half))[0]
-    edges = time[falls] + (half - level[falls]) * (time[falls + 1] - time[falls]) / (level[falls + 1] - level[falls])
-    edges = edges[edges > PREROLL * PERIOD]
-    if len(edges) < POINTS // 2:
-        raise BenchError("ph1e does not fall once a cycle")
-    return float(np.mean(edges % PERIOD))
+def latency(time, waves, every):
+    """Cycles from a sample's stage-1 conversion to the cycle in which its code is read out.
 
-
-def latency(record, delay):
-    """Cycles from the stage-1 sampling edge of a sample to the cycle in which its code is read out.
-
-    The code read in cycle m is sample m - L, taken at (m - L) PERIOD + delay, so the tone's phase in the record is
-    2 pi f (delay - L PERIOD); 31 and 64 share no factor, so L in 0..63 follows from the phase alone.
+    Stage 1 leaves 2 vin - (b1 - 1) Vref on its output, so with the right latency twice the input that a code stands
+    for, less the stage-1 residue of its sample, is a whole number of Vref. Returns the latency and the rms
+    remainder (V), which is a few mV when the latency is right and about Vref/sqrt(12) when it is not.
     """
-    phase = spectrum.tone_phase(record, CYCLES) - 2 * math.pi * CYCLES * PREROLL / POINTS
-    step = 2 * math.pi * CYCLES / POINTS
-    errors = [abs(math.remainder(phase - step * (delay / PERIOD - cycles), 2 * math.pi)) for cycles in range(POINTS)]
-    best = int(np.argmin(errors))
-    return best, errors[best] / step * PERIOD
+    residue = amplified(time, waves, 1, "p") - amplified(time, waves, 1, "n")
+    volts = (np.asarray(every, dtype=float) - (FULL_SCALE_CODES - 1) / 2) * 2 * VREF / FULL_SCALE_CODES
+    cycles = np.arange(PREROLL, TOTAL)
+    remainders = []
+    for delay in range(PREROLL + 1):
+        steps = 2 * volts[cycles] - residue[cycles - delay]
+        remainders.append(float(np.sqrt(np.mean((steps - VREF * np.round(steps / VREF)) ** 2))))
+    best = int(np.argmin(remainders))
+    if remainders[best] > VREF / 20:
+        raise BenchError(f"no latency up to {PREROLL} cycles ties the codes to the stage-1 residues "
+                         f"(best {best} cycles, {remainders[best] * 1e3:.1f} mV rms off)")
+    return best, remainders[best]
 
 
 # MAIN
@@ -166,7 +189,7 @@ def main():
     if "Transient op finished" in text:
         raise BenchError("the operating point converged only by the transient fallback; see ngspice.log")
 
-    columns = [f"r{k}{side}" for k in range(1, STAGES + 1) for side in "pn"] + [f"dout{n}" for n in range(10)] + ["ph1e"]
+    columns = [f"r{k}{side}" for k in range(1, STAGES + 1) for side in "pn"] + [f"dout{n}" for n in range(10)]
     columns += [f"i_{name}" for name in SUPPLIES]
     time, waves = read_waves(folder / "waves.txt", columns)
     every = codes(time, waves, vdd)
@@ -176,7 +199,7 @@ def main():
     record = every[PREROLL:]
     spectrum.check(record, POINTS)
     sndr = spectrum.sndr_db(record, CYCLES)
-    cycles, residue = latency(record, sampling_delay(time, waves))
+    cycles, remainder = latency(time, waves, every)
     settled = startup(time, waves)
 
     volts = {"vdd": vdd, "ibias": vdd, **REFERENCES}
@@ -188,7 +211,7 @@ def main():
     print(f"enob = {spectrum.enob(sndr):.4f}")
     print(f"startup_cycles = {settled}")
     print(f"latency = {cycles}")
-    print(f"latency_residue_ns = {residue * 1e9:.3f}")
+    print(f"latency_remainder_mv = {remainder * 1e3:.3f}")
     print(f"record_first_cycle = {PREROLL}")
     for name, milliwatts in powers.items():
         print(f"power_{name}_mw = {milliwatts:.4f}")

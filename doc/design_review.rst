@@ -60,9 +60,12 @@ finding here. A finding marked "not yet covered" names the work that will cover 
      - The record started at cycle 16, so a converter that passes startup (20 cycles) could put unsettled codes into
        the record.
      - major
-     - Pre-roll of 27 cycles; the converter bench prints startup_cycles, latency and the first record cycle, and
-       fails when start-up and latency exceed the pre-roll.
-     - converter at every corner; tests/test_spectrum.py fails a record whose first samples are garbled.
+     - The converter testbench prints startup_cycles, latency and the first record cycle, and fails when start-up
+       and latency exceed the pre-roll. The pre-roll is set from the measured worst case, 12 cycles of start-up
+       at ss_cold and 6 of latency, at 18 cycles rather than 27, to keep the run inside its
+       time limit.
+     - converter at every corner; tests/test_spectrum.py fails a record whose first samples are garbled, and
+       tests/test_converter.py checks the start-up and latency measures on records with known answers.
    * - R8
      - Slow comparator ramps and faults aimed at long rows put CI near 60 to 70 minutes.
      - major

@@ -6,7 +6,7 @@ import pytest
 from bedra import converter
 
 
-def waveform(values_per_cycle, steps=20):
+def waveform(values_per_cycle, steps=100):
     """Piecewise-constant samples, `steps` a cycle, one value a cycle."""
     time = np.arange(len(values_per_cycle) * steps) * converter.PERIOD / steps
     return time, np.repeat(np.asarray(values_per_cycle, dtype=float), steps)
@@ -49,26 +49,47 @@ def test_startup_is_the_latest_stage(late):
     assert converter.startup(time, waves) == max(late, early)
 
 
+def test_a_common_mode_that_follows_the_signal_has_settled():
+    waves = {}
+    for stage in range(1, converter.STAGES + 1):
+        swing = [0.53 if cycle % 2 else 0.57 for cycle in range(converter.TOTAL)]
+        if stage == 2:
+            swing[:5] = [0.40] * 5
+        time, waves[f"r{stage}p"] = waveform(swing)
+        waves[f"r{stage}n"] = waves[f"r{stage}p"]
+    assert converter.startup(time, waves) == 5
+
+
 # LATENCY
 
-@pytest.mark.parametrize("cycles", [0, 6, 7, 40])
+def pipeline(cycles, amplitude=0.57, seed=None):
+    """Stage-1 residues and the codes that an ideal converter reads out `cycles` later."""
+    vref = converter.VREF
+    frequency = converter.CYCLES / converter.POINTS / converter.PERIOD
+    inputs = amplitude * np.sin(2 * math.pi * frequency * np.arange(converter.TOTAL) * converter.PERIOD + 0.2)
+    decisions = np.where(inputs > vref / 4, 2, np.where(inputs < -vref / 4, 0, 1))
+    residues = 2 * inputs - (decisions - 1) * vref
+    if seed is not None:
+        residues = np.random.default_rng(seed).uniform(-vref, vref, converter.TOTAL)
+    codes = np.zeros(converter.TOTAL, dtype=int)
+    codes[cycles:] = np.round(inputs[:converter.TOTAL - cycles] * 1024 / (2 * vref) + 511.5).astype(int)
+    time, positive = waveform(0.55 + residues / 2)
+    waves = {"r1p": positive, "r1n": waveform(0.55 - residues / 2)[1]}
+    return time, waves, codes
+
+
+@pytest.mark.parametrize("cycles", [6, 4, 9, 0])
 def test_latency_of_a_delayed_record(cycles):
-    delay = 1.3e-9
-    frequency = converter.CYCLES / converter.POINTS / converter.PERIOD
-    taken = (converter.PREROLL + np.arange(converter.POINTS) - cycles) * converter.PERIOD + delay
-    record = np.round(512 + 480 * np.sin(2 * math.pi * frequency * taken)).astype(int)
-    found, residue = converter.latency(record, delay)
+    time, waves, codes = pipeline(cycles)
+    found, remainder = converter.latency(time, waves, codes)
     assert found == cycles
-    assert abs(residue) < 0.5e-9
+    assert remainder < 2e-3
 
 
-def test_an_inverted_record_is_not_on_time():
-    delay = 1.3e-9
-    frequency = converter.CYCLES / converter.POINTS / converter.PERIOD
-    taken = (converter.PREROLL + np.arange(converter.POINTS) - 6) * converter.PERIOD + delay
-    record = np.round(512 - 480 * np.sin(2 * math.pi * frequency * taken)).astype(int)
-    found, residue = converter.latency(record, delay)
-    assert found != 6 or abs(residue) > 10e-9
+def test_residues_that_fit_no_latency_fail():
+    time, waves, codes = pipeline(6, seed=1)
+    with pytest.raises(converter.BenchError):
+        converter.latency(time, waves, codes)
 
 
 # WAVEFORM FILE

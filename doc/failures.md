@@ -38,6 +38,23 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
 - **Trapezoidal integration.** trap at reltol=1e-3 was faster again (107 s for 6 cycles), but stopped with
   "timestep too small" in cycle 17 right after a falling clk edge, and again in cycle 8 after the clock-generator
   fix. The deck uses gear.
+- **Long steps into regeneration.** With trtol back at 7, gear at reltol=1e-3 stopped with "timestep too small"
+  in cycle 31 at tt and in cycle 1 at ff, each time 0.5 to 0.9 ns after a falling clk edge, while the odd
+  stages' comparators regenerate. A step of about 0.38 ns into the regeneration failed, and from there no step
+  down to 1e-20 s converged. The same decks without the adc_bridge, or with the bridge on a constant input,
+  passed. The clk source is now a PWL with extra corners on its flat parts from 0.3 to 4 ns after each edge,
+  which restart the step there, and ff then passed the same cycles.
+- **Latency from the tone's phase.** The first latency measure fitted the record's phase to the stage-1 sampling
+  edge. With a 31/64 tone the candidate latencies lie only 3.2 ns of sampling time apart, and the fit was off by
+  1.3 to 1.4 ns at every corner, so ss and ss_cold read 37 cycles instead of 6. The latency is now the delay at
+  which twice the input that each code stands for, less the stage-1 residue of its sample, is a whole number of
+  Vref: about 1 mV rms at 6 cycles at every corner.
+- **Start-up against one final value.** At ss and ss_cold the output common mode of stage 1 moves with the
+  residue (0.44 to 0.56 V at ss_cold), so it never stayed within 10 mV of one final value and start-up read the
+  whole run. Each stage is now held to the band that its common mode covers over the second half of the run.
+  Start-up then reads 3, 4, 12 and 4 cycles at tt, ss, ss_cold and ff.
+- **Pre-roll too short at ss_cold.** The 14-cycle pre-roll was set from tt. At ss_cold start-up (12 cycles) and
+  latency (6) need 18, and the record of the 14-cycle run read 8.01 bit. The pre-roll is now 18 cycles.
 - **Looser charge tolerance and a long maximum step.** chgtol=1e-13 and a 10 ns maximum step each stopped the
   transient with "timestep too small" within two cycles, so both stay at their defaults.
 - **Stage-8 dummy load.** The dummy was a whole mdac3 with its OTA and common-mode loop. It is now the input
