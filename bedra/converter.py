@@ -10,7 +10,7 @@ from bedra import spectrum
 
 PERIOD = 100e-9
 DUTY = 0.55
-PREROLL = 18  # start-up (12 cycles at ss_cold, 3 to 4 elsewhere) and latency (6)
+PREROLL = 20  # start-up (12 cycles at ss_cold, 3 to 4 elsewhere) and latency (6), with 2 to spare
 POINTS = 64
 CYCLES = 31
 TOTAL = PREROLL + POINTS

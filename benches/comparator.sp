@@ -54,7 +54,8 @@ save v(q) v(ready) v(latch) v(t1p) v(vdd)
 * then 8 steps at vcm - 20 mV and at vcm + 20 mV, which come second and third in the run. Those two
 * start from the state that the decision before them left, which moves a trip point by under 1 mV.
 * A search whose every decision went the same way ends within one step of its bound, as a swapped
-* or dead comparator does, and voids the run.
+* or dead comparator does. Such a run prints the distance of its bound from Vref/4 as offset_abs_mv
+* and no offset_mv, so the systematic row fails on it and the mismatch row gets no value.
 let low = vector(3) * 0 + 0.086
 let high = vector(3) * 0 + 0.214
 let middle = (low + high) / 2
@@ -126,10 +127,12 @@ if pinned = 0
   echo "decide_ns = $&decide_ns"
   echo "kick_tap_mv = $&kick_tap_mv"
 else
+  let offset_abs_mv = abs(trip[0] - 0.15) * 1000
   let trip_mid_mv = trip[0] * 1000
   let trip_low_mv = trip[1] * 1000
   let trip_high_mv = trip[2] * 1000
-  echo "Error: a trip-point search ended within one step of its bound (trips at vcm, vcm - 20 mV and vcm + 20 mV of $&trip_mid_mv, $&trip_low_mv and $&trip_high_mv mV), so the comparator does not decide"
+  echo "offset_abs_mv = $&offset_abs_mv"
+  echo "pinned: a trip-point search ended within one step of its bound (trips at vcm, vcm - 20 mV and vcm + 20 mV of $&trip_mid_mv, $&trip_low_mv and $&trip_high_mv mV), so the comparator does not decide and no offset_mv is printed"
 end
 rusage time
 .endc

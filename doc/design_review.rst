@@ -62,7 +62,7 @@ finding here. A finding marked "not yet covered" names the work that will cover 
      - major
      - The converter testbench prints startup_cycles, latency and the first record cycle, and fails when start-up
        and latency exceed the pre-roll. The pre-roll is set from the measured worst case, 12 cycles of start-up
-       at ss_cold and 6 of latency, at 18 cycles rather than 27, to keep the run inside its
+       at ss_cold and 6 of latency, at 20 cycles rather than 27, to keep the run inside its
        time limit.
      - converter at every corner; tests/test_spectrum.py fails a record whose first samples are garbled, and
        tests/test_converter.py checks the start-up and latency measures on records with known answers.

@@ -2,10 +2,19 @@
 
 Bedra is a 10-bit, 10 MS/s pipelined ADC macro on IHP SG13G2 for a video digitizer. It takes 1.2 Vpp
 differential full scale (Vref = 0.6 V) from one 1.2 V supply, over 1.08 to 1.32 V and -20 to 85 C. The chain is
-SHA-less: eight 1.5-bit stages, each a switched-capacitor MDAC with Cs = Cf on cap_cmim, a fully differential
-folded-cascode OTA with switched-capacitor common-mode feedback and two StrongARM comparators, then a 2-bit flash.
-The 1.5-bit redundancy absorbs comparator and OTA offsets up to Vref/4, so accuracy rests on capacitor ratio and
-OTA gain. A SystemVerilog block aligns and adds the overlapping stage codes.
+SHA-less: eight 1.5-bit stages and a 2-bit flash. Each stage is a switched-capacitor MDAC with Cs = Cf on
+cap_cmim and two StrongARM comparators at plus and minus Vref/4. The 1.5-bit redundancy absorbs comparator and
+OTA offsets up to Vref/4, so accuracy rests on capacitor ratio and OTA gain. A SystemVerilog block aligns and adds
+the overlapping stage codes.
+
+The OTA of every MDAC is a two-stage amplifier: a telescopic PMOS-input cascode whose outputs are shorted and reset
+while sampling, then an NMOS common-source stage with RC Miller compensation and switched-capacitor common-mode
+feedback. The stage-1 sampling switch is a bootstrapped NMOS; stages 2 to 8 use transmission gates. Both depart
+from the folded-cascode OTA and the transmission-gate stage-1 switch that the specification names. With
+transmission gates in place of the bootstrapped switches, the input_switch testbench read -43.7 dBc at ss_cold
+against the -65 dBc row (hand run of the testbench, schematic). The OTA choice rests on the gain that a single
+cascode stage keeps at the ends of the swing at ss_cold and 1.08 V. That comparison has not been simulated yet
+and is listed in signoff/pending with the datasheet.
 
 ```
               refp refn vcm                   ibias        clk
@@ -19,7 +28,30 @@ vinp/vinn --> [stage 1] -> [stage 2] -> [stage 3] -> ... -> [stage 8] -> [flash]
 
 ## Results
 
-RESULTS
+Every figure below is from the schematic (no block is drawn yet), simulated in ngspice 45 with the kit's models.
+The run that made each one is named beside it; `signoff sim` runs a single testbench of signoff/bedra.toml at one
+corner, on the nominal sample unless samples are stated.
+
+| Row | Limit | tt | ss | ss_cold | ff | Run |
+|---|---|---|---|---|---|---|
+| converter.enob | at least 8.0 bit | 9.47 | 9.43 | 8.01 | 9.67 | converter testbench, `signoff sim`, 14-cycle pre-roll (see below) |
+| converter.startup_cycles | at most 20 | 3 | 4 | 12 | 4 | converter testbench, `signoff sim`, 14-cycle pre-roll |
+| converter.power_mw | at most 5 mW (tt) | 1.63 | | | 1.95 | converter testbench, `signoff sim`, 14-cycle pre-roll |
+| stage1_gain.gain_error_pct | at most 0.3% | 0.0445 | 0.0751 | 0.0568 | 0.0332 | stage1_gain, `signoff sim`, nominal sample |
+| stage1_settling.settle_error_pct | at most 0.05% | 0.0015 | 0.0028 | 0.0029 | 0.0016 | stage1_settling, `signoff sim` |
+| comparator.offset_mv | sigma at most 20 mV | 0.66 | -0.41 | -0.16 | 1.34 | comparator, `signoff sim`, nominal sample |
+| loops.pm1_deg / pm2_deg / pm3_deg | at least 60 deg | 83.1 / 81.0 / 73.6 | 83.0 / 81.5 / 74.1 | 89.1 / 87.0 / 73.2 | 82.6 / 80.5 / 71.5 | loops, `signoff sim` |
+| loops.cm_pm1_deg / cm_pm2_deg / cm_pm3_deg | at least 45 deg | 140 / 140 / 128 | 140 / 138 / 129 | 140 / 141 / 130 | 143 / 142 / 128 | loops, `signoff sim` |
+| input_switch.thd_dbc | at most -65 dBc | -72.5 | -71.2 | -66.4 | -86.6 | input_switch, `signoff sim` |
+| clockgen.nonoverlap_ns | at least 1.0 ns | 1.60 | 2.42 | 1.96 | 1.14 | clockgen, `signoff sim` |
+| clockgen.early_ns | at least 0.3 ns | 0.72 | 1.07 | 0.81 | 0.51 | clockgen, `signoff sim` |
+| logic.failures / unknown_outputs | 0 / 0 | 0 / 0 | | | | logic testbench in Icarus |
+
+The converter figures come from runs with a 14-cycle pre-roll. At ss_cold that run measured 12 cycles of start-up
+and 6 of latency, so its record held codes from before the loops had settled, and the testbench now uses a
+20-cycle pre-roll. The mismatch rows ran 30 samples at each corner (`signoff sim` with `--samples 30`): the
+worst stage-1 gain error was 0.134% (ss_cold), and the comparator offset sigma was 8.4 to 9.6 mV. The loop
+figures of stage 3 are the worse of stages 3 and 8. The error model's rows have no figure yet.
 
 ## Use
 
@@ -40,9 +72,10 @@ is not met yet, or not built yet, is listed in `signoff/pending`, which CI print
 | Folder | Contents |
 |---|---|
 | cells/ | one leaf block a file, hand-written SPICE (bias, clockgen, comparator, ladder, mdac1, mdac2, mdac3) |
-| cells/levels/ | stages, flash and the top level, included by the testbenches |
+| cells/levels/ | stages, flash, the stage-8 dummy load and the top level, included by the testbenches |
 | rtl/ | the correction logic |
 | benches/ | ngspice testbenches, the d_cosim wrapper and the logic testbench |
-| bedra/ | the converter bench driver and the spectrum code |
+| bedra/ | the converter testbench driver and the spectrum code |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, failure notes |
+| tests/ | pytest tests of the measurement code, planted faults |

@@ -54,7 +54,7 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
   whole run. Each stage is now held to the band that its common mode covers over the second half of the run.
   Start-up then reads 3, 4, 12 and 4 cycles at tt, ss, ss_cold and ff.
 - **Pre-roll too short at ss_cold.** The 14-cycle pre-roll was set from tt. At ss_cold start-up (12 cycles) and
-  latency (6) need 18, and the record of the 14-cycle run read 8.01 bit. The pre-roll is now 18 cycles.
+  latency (6) need 18, and the record of the 14-cycle run read 8.01 bit. The pre-roll is now 20 cycles.
 - **Looser charge tolerance and a long maximum step.** chgtol=1e-13 and a 10 ns maximum step each stopped the
   transient with "timestep too small" within two cycles, so both stay at their defaults.
 - **Stage-8 dummy load.** The dummy was a whole mdac3 with its OTA and common-mode loop. It is now the input
