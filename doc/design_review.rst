@@ -116,7 +116,8 @@ clone. Each finding below failed or could fail in that run.
      - xtrtol=7 undoes the trtol cut that d_cosim triggers, gear at reltol=1e-3, a pre-roll of 14 cycles from the
        measured start-up and latency, the stage-8 dummy without its OTA, and a clock-generator input stage that no
        longer stops the transient.
-     - converter at every corner, with its run time in the CI log; function_typ.
+     - converter at every corner, with its run time in the CI log; function_typ. It still takes 46 to 48
+       minutes a corner, over its 20-minute share (signoff/pending, cpu_budget).
    * - C2
      - Decks that started from DC supplies failed their operating point at xclock.clk_n or reached it only by the
        transient fallback, so some rows gave no value or a value from a metastable latch.
@@ -142,8 +143,9 @@ clone. Each finding below failed or could fail in that run.
      - The comparator bench could not fail for a swapped or dead comparator, because a pinned bisection gives the
        same offset in every sample and a sigma of zero.
      - major
-     - The deck voids the run when a search ends within one step of a bound, and the row comparator_systematic
-       holds the nominal offset to 10 mV.
+     - A run whose search ends within one step of a bound prints no offset_mv, so the mismatch row gets no value,
+       and prints the bound's distance from Vref/4 as offset_abs_mv. The row comparator_systematic holds that
+       figure of the nominal sample to 10 mV.
      - comparator at every corner; the planted fault comparator_swapped_inputs.
    * - C6
      - input_switch printed thd_dbc, but no row judged it, so the bench was skipped.

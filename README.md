@@ -29,29 +29,31 @@ vinp/vinn --> [stage 1] -> [stage 2] -> [stage 3] -> ... -> [stage 8] -> [flash]
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), simulated in ngspice 45 with the kit's models.
-The run that made each one is named beside it; `signoff sim` runs a single testbench of signoff/bedra.toml at one
-corner, on the nominal sample unless samples are stated.
+The run that made each one is named beside it. `signoff sim` runs a single testbench of signoff/bedra.toml at one
+corner, on the nominal sample.
 
 | Row | Limit | tt | ss | ss_cold | ff | Run |
 |---|---|---|---|---|---|---|
-| converter.enob | at least 8.0 bit | 9.47 | 9.43 | 8.01 | 9.67 | converter testbench, `signoff sim`, 14-cycle pre-roll (see below) |
-| converter.startup_cycles | at most 20 | 3 | 4 | 12 | 4 | converter testbench, `signoff sim`, 14-cycle pre-roll |
-| converter.power_mw | at most 5 mW (tt) | 1.63 | | | 1.95 | converter testbench, `signoff sim`, 14-cycle pre-roll |
-| stage1_gain.gain_error_pct | at most 0.3% | 0.0445 | 0.0751 | 0.0568 | 0.0332 | stage1_gain, `signoff sim`, nominal sample |
-| stage1_settling.settle_error_pct | at most 0.05% | 0.0015 | 0.0028 | 0.0029 | 0.0016 | stage1_settling, `signoff sim` |
-| comparator.offset_mv | sigma at most 20 mV | 0.66 | -0.41 | -0.16 | 1.34 | comparator, `signoff sim`, nominal sample |
-| loops.pm1_deg / pm2_deg / pm3_deg | at least 60 deg | 83.1 / 81.0 / 73.6 | 83.0 / 81.5 / 74.1 | 89.1 / 87.0 / 73.2 | 82.6 / 80.5 / 71.5 | loops, `signoff sim` |
-| loops.cm_pm1_deg / cm_pm2_deg / cm_pm3_deg | at least 45 deg | 140 / 140 / 128 | 140 / 138 / 129 | 140 / 141 / 130 | 143 / 142 / 128 | loops, `signoff sim` |
-| input_switch.thd_dbc | at most -65 dBc | -72.5 | -71.2 | -66.4 | -86.6 | input_switch, `signoff sim` |
-| clockgen.nonoverlap_ns | at least 1.0 ns | 1.60 | 2.42 | 1.96 | 1.14 | clockgen, `signoff sim` |
-| clockgen.early_ns | at least 0.3 ns | 0.72 | 1.07 | 0.81 | 0.51 | clockgen, `signoff sim` |
-| logic.failures / unknown_outputs | 0 / 0 | 0 / 0 | | | | logic testbench in Icarus |
+| converter.enob | at least 8.0 bit | 9.55 | 9.98 | 9.09 | 9.73 | CI |
+| converter.startup_cycles | at most 20 | 3 | 4 | 12 | 4 | CI |
+| converter.power_mw | at most 5 mW (tt) | 1.63 | | | | CI |
+| stage1_gain.gain_error_pct, nominal | at most 0.3% | 0.0445 | 0.0751 | 0.0568 | 0.0332 | `signoff sim`, nominal sample |
+| stage1_gain.gain_error_pct, 30 samples | at most 0.3% | worst 0.134 (ss_cold) | | | | CI |
+| stage1_settling.settle_error_pct | at most 0.05% | 0.0015 | 0.0028 | 0.0029 | 0.0016 | CI |
+| comparator.offset_mv, sigma of 30 samples | at most 20 mV | 8.4 to 9.6 (worst ss) | | | | CI |
+| comparator.offset_abs_mv, nominal | at most 10 mV | 0.66 | 0.41 | 0.16 | 1.34 | CI |
+| loops.pm1_deg / pm2_deg / pm3_deg | at least 60 deg | 83.1 / 81.0 / 73.6 | 83.0 / 81.5 / 74.1 | 89.1 / 87.0 / 73.2 | 82.6 / 80.5 / 71.5 | CI |
+| loops.cm_pm1_deg / cm_pm2_deg / cm_pm3_deg | at least 45 deg | 140 / 140 / 128 | 140 / 138 / 129 | 140 / 141 / 130 | 143 / 142 / 128 | CI |
+| input_switch.thd_dbc | at most -65 dBc | -72.5 | -71.2 | -66.4 | -86.6 | CI |
+| clockgen.nonoverlap_ns | at least 1.0 ns | 1.60 | 2.42 | 1.96 | 1.14 | CI |
+| clockgen.early_ns | at least 0.3 ns | 0.72 | 1.07 | 0.81 | 0.51 | CI |
+| logic.failures / unknown_outputs | 0 / 0 | 0 / 0 | | | | CI, Icarus |
 
-The converter figures come from runs with a 14-cycle pre-roll. At ss_cold that run measured 12 cycles of start-up
-and 6 of latency, so its record held codes from before the loops had settled, and the testbench now uses a
-20-cycle pre-roll. The mismatch rows ran 30 samples at each corner (`signoff sim` with `--samples 30`): the
-worst stage-1 gain error was 0.134% (ss_cold), and the comparator offset sigma was 8.4 to 9.6 mV. The loop
-figures of stage 3 are the worse of stages 3 and 8. The error model's rows have no figure yet.
+CI is the whole `signoff run signoff/bedra.toml` of `bash .ci/run` on a clean clone, 8 cores, 49 minutes of wall
+time. The converter converts a 64-point record at 31/64 of the clock after a 20-cycle pre-roll, with the
+correction logic in d_cosim; each corner took 46 to 48 minutes of one core. The loop figures of stage 3 are the
+worse of stages 3 and 8. The error model's rows, model agreement and the flow rows have no figure yet (see
+signoff/pending).
 
 ## Use
 

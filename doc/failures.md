@@ -65,6 +65,10 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
 - **One ramped run per decision.** From a supply ramp, a whole run per decision cost about 690 timepoints and
   20 s a sample. The three trip-point searches now share each run, with a 5 ns step ceiling between decisions
   and reltol=3e-5.
+- **A voided run is no catch.** The deck first voided a run whose search was pinned at its bound, with an
+  Error line. signoff counts a voided run as a run that could not be made, not as a failed figure, so the planted
+  swapped input pair was not caught. A pinned run now prints the bound's distance from Vref/4 as offset_abs_mv,
+  which fails the systematic row, and no offset_mv.
 - **A pinned search passed.** ngspice's echo keeps the quotes when it expands a vector of several elements, so
   the error line of a search pinned at its bound began with a quote and the run was not voided. The message now
   expands scalars only.
