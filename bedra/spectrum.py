@@ -68,11 +68,3 @@ def sndr_db(codes, cycles):
 
 def enob(sndr):
     return (sndr - 1.76) / 6.02
-
-
-def tone_phase(codes, cycles):
-    """Phase (radians) of the tone as a sine: codes ~ offset + A sin(2 pi cycles n / N + phase)."""
-    codes = np.asarray(codes, dtype=float)
-    spectrum = np.fft.rfft(codes - codes.mean())
-    # A sin(w n + p) puts A/2 exp(j (p - pi/2)) N into its bin.
-    return float(np.angle(spectrum[cycles]) + math.pi / 2)

@@ -61,19 +61,6 @@ def test_garbled_first_samples_fail_the_limit():
     assert spectrum.enob(spectrum.sndr_db(record, CYCLES)) < 8
 
 
-# PHASE
-
-@pytest.mark.parametrize("phase", [0.0, 0.4, -1.3, 2.9])
-def test_tone_phase(phase):
-    found = spectrum.tone_phase(512 + tone(400.0, phase=phase), CYCLES)
-    assert math.remainder(found - phase, 2 * math.pi) == pytest.approx(0, abs=1e-9)
-
-
-def test_inverted_tone_is_half_a_turn_away():
-    found = spectrum.tone_phase(512 - tone(400.0, phase=0.4), CYCLES)
-    assert math.remainder(found - 0.4 - math.pi, 2 * math.pi) == pytest.approx(0, abs=1e-9)
-
-
 # INPUT FILES
 
 def test_record_file(tmp_path):
