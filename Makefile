@@ -7,6 +7,9 @@ RUNS := build/signoff/bedra.sim.converter/spec/converter
 
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
+space := $(subst ,, )
+comma := ,
+
 .PHONY: rtl typ corners check test layout model sweep clean
 
 # CORRECTION LOGIC
@@ -23,19 +26,25 @@ typ: rtl
 	@grep -h "^enob" $(RUNS)/tt/command.log
 
 corners: rtl
-	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) converter --corner $$corner || exit 1; done
-	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) stage1_gain --corner $$corner --samples 30 || exit 1; done
-	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) comparator --corner $$corner --samples 30 || exit 1; done
+	$(SIGNOFF) sim $(CONFIG) converter stage1_gain comparator --corner $(subst $(space),$(comma),$(CORNERS)) --out build/corners
+	@cat build/corners/spec/table.md
+
+# DRAWN LEAVES OF MDAC1
+layout:
+	bash layout/draw.sh
+	$(SIGNOFF) run signoff/mdac1.toml --only drc,lvs,pex
 
 # SIGN-OFF
 test:
 	$(PYTHON) -m pytest -q tests
 
 check: rtl test
+	bash layout/draw.sh
+	$(SIGNOFF) run signoff/mdac1.toml
 	$(SIGNOFF) run $(CONFIG)
 
 # NOT BUILT YET
-layout model sweep:
+model sweep:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

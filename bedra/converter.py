@@ -10,8 +10,8 @@ from bedra import spectrum
 PERIOD = 100e-9
 DUTY = 0.55
 PREROLL = 20  # start-up (12 cycles at ss_cold, 3 to 4 elsewhere) and latency (6), with 2 to spare
-POINTS = 64
-CYCLES = 31
+POINTS = 32  # long records are the error model's
+CYCLES = 15
 TOTAL = PREROLL + POINTS
 AMPLITUDE = 0.6 * 10 ** (-0.5 / 20)  # differential peak, -0.5 dBFS
 RAMP = 100e-9
@@ -20,7 +20,7 @@ STEP_RESETS = (0.3e-9, 0.6e-9, 0.9e-9, 1.2e-9, 1.6e-9, 2.0e-9, 2.5e-9, 3.0e-9, 4
 RESET_CYCLES = 2
 SETTLED_V = 10e-3  # common-mode band that counts as settled, as in the loops testbench
 STAGES = 8
-LEVELS = ["cells/levels/stage1.sp", "cells/levels/stage2.sp", "cells/levels/stage3.sp", "cells/levels/flash.sp", "cells/levels/dummy.sp",
+LEVELS = ["cells/levels/mdac1.sp", "cells/levels/stage1.sp", "cells/levels/stage2.sp", "cells/levels/stage3.sp", "cells/levels/flash.sp", "cells/levels/dummy.sp",
           "cells/levels/top.sp", "benches/cosim/correction_cosim.sp"]
 COSIM = "build/rtl/bedra_correction.vvp"
 REFERENCES = {"refp": 0.85, "refn": 0.25, "vcm": 0.55}
@@ -56,8 +56,9 @@ def deck(root, header, netlist, vdd):
         f'.include "{header}"',
         f'.include "{netlist}"',
         "* The d_cosim instance makes ngspice cut trtol from 7 to 1, which quadruples the timepoints, so xtrtol",
-        "* restores it. reltol=1e-3 halves the run again. Trapezoidal steps stopped with 'timestep too small'.",
-        ".option method=gear reltol=1e-3 xtrtol=7",
+        "* restores it. reltol=1e-3 halved the run against 1e-4, and 2e-3 takes a fifth fewer iterations again; at tt",
+        "* its codes differed from those at 1e-3 in 2 of 32, by one LSB. Trapezoidal steps stopped with 'timestep too small'.",
+        ".option method=gear reltol=2e-3 xtrtol=7",
         *[f'.include "{root}/{name}"' for name in LEVELS],
         "",
         "* MACRO",

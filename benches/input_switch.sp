@@ -1,4 +1,5 @@
 Bedra stage-1 input network, tracking distortion of a near-Nyquist tone
+.include ../cells/levels/mdac1.sp
 .include ../cells/levels/stage1.sp
 .include ../cells/levels/dummy.sp
 

@@ -3,9 +3,9 @@ Bedra OTA loop gains, stages 1, 2, 3 and 8 held in amplification after a clocked
 .include ../cells/levels/flash.sp
 .include ../cells/levels/dummy.sp
 
-* The probed stages use the OTA and network subcircuits of mdac1 and mdac2 directly, so those two cells
-* are read here. Sign-off drops their top subcircuits and keeps the parts.
-.include ../cells/mdac1.sp
+* The probed stages use the OTA and network subcircuits of mdac1 and mdac2 directly, so both are read
+* here. mdac2 is a cell, and sign-off drops its top subcircuit and keeps the parts.
+.include ../cells/levels/mdac1.sp
 .include ../cells/mdac2.sp
 
 * PROBED STAGES

@@ -5,8 +5,8 @@ import pytest
 
 from bedra import spectrum
 
-POINTS = 64
-CYCLES = 31
+POINTS = 32
+CYCLES = 15
 
 
 def tone(amplitude, cycles=CYCLES, phase=0.0, points=POINTS):
@@ -41,7 +41,7 @@ def test_offset_is_not_noise():
 
 
 def test_ideal_ten_bit_sine():
-    # A 10-bit quantizer on a -0.5 dBFS tone: 6.02 * 10 + 1.76 - 0.5 dB, within the spread of a 64-point record.
+    # A 10-bit quantizer on a -0.5 dBFS tone: 6.02 * 10 + 1.76 - 0.5 dB, within the spread of a 32-point record.
     record = codes(511.5 + 511.5 * 10 ** (-0.5 / 20) * np.sin(2 * math.pi * CYCLES * np.arange(POINTS) / POINTS + 0.3))
     assert 58.5 < spectrum.sndr_db(record, CYCLES) < 64.5
     assert 9.4 < spectrum.enob(spectrum.sndr_db(record, CYCLES)) < 10.4

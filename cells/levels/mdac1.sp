@@ -1,29 +1,11 @@
 .subckt mdac1_ota inp inn outp outn cmfb ph_s vbp vbpc vbnc vdd vss
-
-* FIRST STAGE
-xmt tail vbp vdd vdd sg13_lv_pmos w=40u l=0.3u ng=12 $ 60 uA, fingers as wide as the vbp diode
-xmi1 ap inp tail tail sg13_lv_pmos w=40u l=0.2u ng=6 $ wide for gm/Id near 19 at about 85 fF of input load
-xmi2 an inn tail tail sg13_lv_pmos w=40u l=0.2u ng=6
-xmpc1 o1n vbpc ap vdd sg13_lv_pmos w=50u l=0.2u ng=5 $ 10 um fingers, as the vbpc replica
-xmpc2 o1p vbpc an vdd sg13_lv_pmos w=50u l=0.2u ng=5
-xmnc1 o1n vbnc bp vss sg13_lv_nmos w=32u l=0.5u ng=4 $ long and wide, the stage gain rests on this side
-xmnc2 o1p vbnc bn vss sg13_lv_nmos w=32u l=0.5u ng=4
-xml1 bp ld vss vss sg13_lv_nmos w=10u l=0.5u ng=10 $ same length and finger width as the drivers, which copy it
-xml2 bn ld vss vss sg13_lv_nmos w=10u l=0.5u ng=10
+* The transistors are a drawn leaf. The wires from them to the capacitors below are not drawn yet, so they
+* keep their estimates.
+xamp inp inn outp outn o1p o1n ld cmfb ph_s vbp vbpc vbnc vdd vss mdac1_amp
 
 * FIRST-STAGE COMMON MODE
-* While sampling, the first-stage outputs are shorted and tied to the load gates, so the OTA idles as a
-* diode near zero differential output instead of at a rail. The capacitors hold that level through amplification.
-xsh o1p ph_s o1n vss sg13_lv_nmos w=2u l=0.13u ng=1
-xsd o1p ph_s ld vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum, its charge lands on the load gates
 xc1p o1p ld cap_cmim w=7.3u l=7.3u
 xc1n o1n ld cap_cmim w=7.3u l=7.3u
-
-* SECOND STAGE
-xm21 outp o1n vss vss sg13_lv_nmos w=40u l=0.5u ng=40 $ four times the load, about 5 times its current at the higher drain voltage
-xm22 outn o1p vss vss sg13_lv_nmos w=40u l=0.5u ng=40
-xm23 outp cmfb vdd vdd sg13_lv_pmos w=113.33u l=0.3u ng=34 $ 1.5 uA/um, saturated down to 0.23 V at 1.08 V
-xm24 outn cmfb vdd vdd sg13_lv_pmos w=113.33u l=0.3u ng=34
 
 * COMPENSATION
 xcc1 o1n zp cap_cmim w=21.6u l=21.6u $ 700 fF, GBW above 120 MHz at tt
@@ -121,22 +103,7 @@ xtnp sumn ph_seb vcmi vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * CAPACITORS
 * Cs and Cf are separate 125 fF units, so every unit takes its own mismatch draw.
-xcsp1 sump bsp cap_cmim w=9.13u l=9.13u
-xcsp2 sump bsp cap_cmim w=9.13u l=9.13u
-xcsp3 sump bsp cap_cmim w=9.13u l=9.13u
-xcsp4 sump bsp cap_cmim w=9.13u l=9.13u
-xcfp1 sump bfp cap_cmim w=9.13u l=9.13u
-xcfp2 sump bfp cap_cmim w=9.13u l=9.13u
-xcfp3 sump bfp cap_cmim w=9.13u l=9.13u
-xcfp4 sump bfp cap_cmim w=9.13u l=9.13u
-xcsn1 sumn bsn cap_cmim w=9.13u l=9.13u
-xcsn2 sumn bsn cap_cmim w=9.13u l=9.13u
-xcsn3 sumn bsn cap_cmim w=9.13u l=9.13u
-xcsn4 sumn bsn cap_cmim w=9.13u l=9.13u
-xcfn1 sumn bfn cap_cmim w=9.13u l=9.13u
-xcfn2 sumn bfn cap_cmim w=9.13u l=9.13u
-xcfn3 sumn bfn cap_cmim w=9.13u l=9.13u
-xcfn4 sumn bfn cap_cmim w=9.13u l=9.13u
+xcap sump sumn bsp bfp bsn bfn vss mdac1_array
 
 * FLIP-AROUND
 xffpn bfp ph_a voutp vss sg13_lv_nmos w=20u l=0.13u ng=2 $ about 2.4 kohm at mid-rail at ss_cold, in series with Cf

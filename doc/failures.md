@@ -57,6 +57,15 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
   latency (6) need 18, and the record of the 14-cycle run read 8.01 bit. The pre-roll is now 20 cycles.
 - **Looser charge tolerance and a long maximum step.** chgtol=1e-13 and a 10 ns maximum step each stopped the
   transient with "timestep too small" within two cycles, so both stay at their defaults.
+- **Record length.** The 84-cycle run (a 64-point record after the 20-cycle pre-roll) took 46 to 48 minutes a
+  corner with eight runs on eight cores. The record is now 32 points at 15/32 of the clock, so the run is 52
+  cycles. At reltol=2e-3 it takes a fifth fewer Newton iterations than at 1e-3 (69,840 against 87,925 at tt, 21.0
+  against 26.8 minutes on the loaded machine), and 2 of its 32 codes differed from those at 1e-3, by one LSB. A
+  single LSB moves the SNDR of a 32-point record by about 1 dB (62.8 against 60.8 dB in these two runs).
+- **Common mode at ss_cold.** The stage-1 output common mode at the end of amplification drops by up to 100 mV
+  while the residue alternates between about +0.5 V and -0.5 V from one cycle to the next, and returns to about
+  0.55 V when the residue is small. At ss it moves by about 15 mV and at tt by under 8 mV. This sets the 12-cycle
+  start-up at ss_cold and so the pre-roll. It is not mended yet.
 - **Stage-8 dummy load.** The dummy was a whole mdac3 with its OTA and common-mode loop. It is now the input
   network alone (cells/levels/dummy.sp), which removes 77 transistors and the OTA current.
 
@@ -118,3 +127,31 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
   residue instead of the DAC levels, which changed the starting charge and moved settle_error_pct at ss from
   0.0028% to 0.0071%. The settling testbench keeps the whole of stage 2; the gain testbench, which reads the
   residue where stage 2 samples it, uses stage2_load.
+- **Step too long for the residue's tail.** stage1_gain ran with the 10 ns default largest step, which misread the
+  slow tail of the residue and put the gain error up to 0.011% high at ss and 0.023% high on one ss_cold sample.
+  The run now takes at most 1 ns a step, and each region agrees within 0.001% with a run at a 0.5 ns step.
+- **Newton iterations on the edges.** stage1_gain spent about 20,000 Newton iterations a sample, most of them on
+  comparator regeneration and phase edges. Its own reltol=3e-4, chgtol=1e-12 and abstol=1e-9 bring that to 6,500
+  to 7,000. Three settle-in cycles instead of four moved the middle region by 0.0034% at ss_cold, and converting
+  the top region first moved it by 0.0073%, so four cycles and the order stay.
+
+## Stage-1 layout
+
+- **Full-width buses.** Metal4 buses running the whole 300 um row of the OTA coupled ph_s into inp (24.7 fF) and
+  ap into inn (24.8 fF). The residue fell to 0.542 V instead of 0.601 V, with a -58 mV recovery offset. Each bus
+  now spans only its own risers, the clock bus is at the bottom and bias rails shield the signal buses.
+- **Device dropped without a box.** A `gencell` call with no box set silently dropped the first device (m21), and
+  LVS caught it (7 against 8 nmos). The script sets the box before every device, and layout/draw.sh fails on any
+  Magic error.
+- **Gate contacts on one end.** PMOS devices with gate contacts on one end failed pSD.i (24 errors). They now have
+  contacts on both ends.
+- **Via end caps.** 0.2 um vias at the ends of straps and risers failed V1, V2, V3 and M2.c1. The metal runs
+  0.05 um past each via.
+- **No room on the 0.3 um switch.** xsd has no room for a via on its stripes, so its metal1 runs sideways to pads.
+- **Small gate metal.** The single gate contact of the one-finger shorting switch failed the metal2 minimum area
+  (M2.d). A metal2 bar lies under it.
+- **Vias near the MIM plates.** A Via4 closer than 0.81 um to a MIM is refused (MIM.i), and a TopVia1 must be
+  1.17 um from a MIM contact. The nearest bottom-plate track is 0.6 um outside the plates, and the dummies' plate
+  ties sit in the 2.4 um side gaps.
+- **Ratio read in solver noise.** The array testbench read Cf/Cs from integrated charge, and at reltol=1e-4 the
+  ratio carried about 0.01% of noise. That short deck sets reltol=1e-6.
