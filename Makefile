@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/.venv/bin:$(PATH)
 space := $(subst ,, )
 comma := ,
 
-.PHONY: rtl typ corners check test layout model sweep clean
+.PHONY: rtl typ corners check test draw layout model sweep clean
 
 # CORRECTION LOGIC
 rtl: build/rtl/bedra_correction.vvp
@@ -20,26 +20,29 @@ build/rtl/bedra_correction.vvp: benches/cosim/bedra_correction_cosim.sv rtl/corr
 	iverilog -g2012 -s bedra_correction_cosim -o $@ $^
 
 # CONVERTER
-typ: rtl
+typ: rtl draw
 	$(SIGNOFF) sim $(CONFIG) converter --corner tt
 	@cat $(RUNS)/tt/codes.txt
 	@grep -h "^enob" $(RUNS)/tt/command.log
 
-corners: rtl
+corners: rtl draw
 	$(SIGNOFF) sim $(CONFIG) converter stage1_gain comparator --corner $(subst $(space),$(comma),$(CORNERS)) --out build/corners
 	@cat build/corners/spec/table.md
 
 # DRAWN LEAVES OF MDAC1
-layout:
+draw:
 	bash layout/draw.sh
+	$(SIGNOFF) extract signoff/mdac1.toml mdac1_amp
+	$(PYTHON) layout/merge_fingers.py build/extracted/mdac1_amp.spice build/extracted/mdac1_amp.merged.spice
+
+layout: draw
 	$(SIGNOFF) run signoff/mdac1.toml --only drc,lvs,pex
 
 # SIGN-OFF
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: rtl test
-	bash layout/draw.sh
+check: rtl test draw
 	$(SIGNOFF) run signoff/mdac1.toml
 	$(SIGNOFF) run $(CONFIG)
 
