@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/.venv/bin:$(PATH)
 space := $(subst ,, )
 comma := ,
 
-.PHONY: rtl typ corners check test draw layout model sweep clean
+.PHONY: rtl typ corners crossed check test draw layout model sweep clean
 
 # CORRECTION LOGIC
 rtl: build/rtl/bedra_correction.vvp
@@ -28,6 +28,18 @@ typ: rtl draw
 corners: rtl draw
 	$(SIGNOFF) sim $(CONFIG) converter stage1_gain comparator --corner $(subst $(space),$(comma),$(CORNERS)) --out build/corners
 	@cat build/corners/spec/table.md
+
+# CROSSED CORNERS
+# Run by hand, never in CI (doc/crossed_corners.md).
+CROSSED := ss_cold_hv ff_hot_lv ss_bcs ff_wcs sf_lv_cold fs_lv_hot
+
+crossed: rtl draw
+	status=0; for corner in $(CROSSED); do \
+	  for bench in clockgen input_switch stage1_settling loops; do \
+	    $(SIGNOFF) sim benches/crossed.toml $$bench --corner $$corner -j 1 --out build/crossed/$$bench.$$corner || status=1; done; \
+	  for bench in comparator stage1_gain; do \
+	    $(SIGNOFF) sim benches/crossed.toml $$bench --corner $$corner --samples 0 -j 1 --out build/crossed/$$bench.$$corner || status=1; done; \
+	done; exit $$status
 
 # DRAWN LEAVES OF MDAC1
 draw:

@@ -29,7 +29,7 @@ iibias ibias_source ibias pwl(0 0 100n 20u)
 * The phases come from the bench, with the clock generator's edges at tt for a clk rising at 0 ns:
 * ph1 and ph1e rise at 3.8 ns, ph1e falls at 56.4 ns and ph1 at 57.2 ns, ph2 and ph2e rise at
 * 58.8 ns, ph2e falls at 101.4 ns and ph2 at 102.1 ns. With the clock generator and the whole of
-* stage 2 in place of the loads, the figure at tt was -73.2 dBc against -72.3 dBc here, in four
+* stage 2 in place of the loads, the figure at tt moved by 0.9 dB (4 um top-plate switches), in four
 * times the run time.
 vph1 ph1_source 0 pulse(0 {vdd} 3.73n 100p 100p 53.3n 100n)
 vph1b ph1b_source 0 pulse({vdd} 0 3.73n 100p 100p 53.3n 100n)

@@ -91,8 +91,10 @@ rinn inn_source vinn 50
 
 .save v(r1p) v(r1n) v(ph2) v(xs1.hi_ready) v(xs1.lo_ready)
 
+* The 10 ns default step read settle_error_pct up to 1.8 times low, and stopped the ramp at ss, 1.32 V
+* and -20 C, so the step is held to 1 ns.
 .control
-tran 10n 1510n
+tran 10n 1510n 0 1n
 rusage trantime tranpoints traniter
 let half = vecmax(v(ph2)) / 2
 let residue = v(r1p) - v(r1n)

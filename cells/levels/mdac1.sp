@@ -96,10 +96,12 @@ xisn vinn gn bsn vss sg13_lv_nmos w=30u l=0.13u ng=3
 xifn vinn gn bfn vss sg13_lv_nmos w=30u l=0.13u ng=3
 
 * TOP PLATES
-xtpn sump ph_se vcmi vss sg13_lv_nmos w=4u l=0.13u ng=1 $ vcmi moves from 0.38 V to 0.71 V over the corners, so both halves are needed
-xtpp sump ph_seb vcmi vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xtnn sumn ph_se vcmi vss sg13_lv_nmos w=4u l=0.13u ng=1
-xtnp sumn ph_seb vcmi vdd sg13_lv_pmos w=4u l=0.13u ng=1
+* The tracking current of Cs and Cf flows through these gates, and the drop on them is sampled. At 4 um they
+* gave -58.5 dBc at sf, 1.08 V and -20 C.
+xtpn sump ph_se vcmi vss sg13_lv_nmos w=8u l=0.13u ng=1 $ vcmi moves from 0.38 V to 0.71 V over the corners, so both halves are needed
+xtpp sump ph_seb vcmi vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xtnn sumn ph_se vcmi vss sg13_lv_nmos w=8u l=0.13u ng=1
+xtnp sumn ph_seb vcmi vdd sg13_lv_pmos w=8u l=0.13u ng=1
 
 * CAPACITORS
 * Cs and Cf are separate 125 fF units, so every unit takes its own mismatch draw.
