@@ -61,8 +61,8 @@ finding here. A finding marked "not yet covered" names the work that will cover 
        the record.
      - major
      - The converter testbench prints startup_cycles, latency and the first record cycle, and fails when start-up
-       and latency exceed the pre-roll. The pre-roll is set from the measured worst case, 12 cycles of start-up
-       at ss_cold and 6 of latency, at 20 cycles rather than 27, to keep the run inside its
+       and latency exceed the pre-roll. The pre-roll is set from the measured worst case, 5 cycles of start-up
+       at ss_cold and 6 of latency, at 16 cycles rather than 27, to keep the run inside its
        time limit.
      - converter at every corner; tests/test_spectrum.py fails a record whose first samples are garbled, and
        tests/test_converter.py checks the start-up and latency measures on records with known answers.
@@ -113,11 +113,11 @@ clone. Each finding below failed or could fail in that run.
      - The converter did not finish within its 45-minute limit at any corner, so function_typ, enob, startup and
        power had no value. The same deck converted in 105 minutes of one core at tt.
      - blocker
-     - xtrtol=7 undoes the trtol cut that d_cosim triggers, gear at reltol=1e-3, a pre-roll of 14 cycles from the
-       measured start-up and latency, the stage-8 dummy without its OTA, and a clock-generator input stage that no
-       longer stops the transient.
-     - converter at every corner, with its run time in the CI log; function_typ. It still takes 46 to 48
-       minutes a corner, over its 20-minute share (signoff/pending, cpu_budget).
+     - xtrtol=7 undoes the trtol cut that d_cosim triggers, gear at reltol=2e-3, a 32-point record at 15/32 of the
+       clock after a 16-cycle pre-roll from the measured start-up and latency, the stage-8 dummy without its OTA,
+       and a clock-generator input stage that no longer stops the transient.
+     - converter at every corner, with its run time in the CI log; function_typ. The codes at reltol=2e-3 and
+       1e-3 were compared at tt (doc/failures.md).
    * - C2
      - Decks that started from DC supplies failed their operating point at xclock.clk_n or reached it only by the
        transient fallback, so some rows gave no value or a value from a metastable latch.
@@ -130,8 +130,10 @@ clone. Each finding below failed or could fail in that run.
      - stage1_gain took about 170 s a sample, and the whole run over 500 core-minutes, far beyond a 2-core machine
        in 120 minutes.
      - blocker
-     - The whole run is budgeted at 200 core-minutes, and each bench is cut to its share and timed.
-     - the CI log's wall time and each bench's run time. See signoff/pending for any share not yet met.
+     - The whole run is budgeted at 200 core-minutes, and each bench is cut to its share and timed. stage1_gain
+       takes about 6,600 Newton iterations a sample at its own tolerances with a 1 ns largest step, and the
+       extracted OTA is simulated with its fingers merged.
+     - the CI log's wall time and each bench's run time (README). See signoff/pending for any share not yet met.
    * - C4
      - The OTA output is not reset while sampling, so the settling step was 0.96 V at ss_cold, and a larger step
        read as a smaller relative error.

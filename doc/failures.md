@@ -64,8 +64,10 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
   single LSB moves the SNDR of a 32-point record by about 1 dB (62.8 against 60.8 dB in these two runs).
 - **Common mode at ss_cold.** The stage-1 output common mode at the end of amplification drops by up to 100 mV
   while the residue alternates between about +0.5 V and -0.5 V from one cycle to the next, and returns to about
-  0.55 V when the residue is small. At ss it moves by about 15 mV and at tt by under 8 mV. This sets the 12-cycle
-  start-up at ss_cold and so the pre-roll. It is not mended yet.
+  0.55 V when the residue is small. At ss it moves by about 15 mV and at tt by under 8 mV. This set the 12-cycle
+  start-up at ss_cold and so the 20-cycle pre-roll. With the top-plate switches widened from 4 to 8 um
+  (doc/crossed_corners.md) the 15/32 record at ss_cold moved it by about 25 mV each way and start-up read 5
+  cycles, so the pre-roll is now 16 cycles.
 - **Stage-8 dummy load.** The dummy was a whole mdac3 with its OTA and common-mode loop. It is now the input
   network alone (cells/levels/dummy.sp), which removes 77 transistors and the OTA current.
 
