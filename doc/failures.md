@@ -68,6 +68,17 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
   start-up at ss_cold and so the 20-cycle pre-roll. With the top-plate switches widened from 4 to 8 um
   (doc/crossed_corners.md) the 15/32 record at ss_cold moved it by about 25 mV each way and start-up read 5
   cycles, so the pre-roll is now 16 cycles.
+- **Cause of the common-mode shift.** The OTA output keeps the last residue through sampling, so with residues
+  alternating between +0.5 V and -0.5 V the second stage swings about 1 V each cycle, and the floating cmfb, ld
+  and first-stage nodes end each amplification with a charge set by the direction of the step. In a stage
+  testbench at ss_cold the output common mode differed by 15.4 mV between the two signs. Larger CMFB sense
+  capacitors (36 mV against 30 mV with the 4 um top-plate switches), an ideal vcmi buffer (45 mV) and a vcmi
+  replica with four times the current and decoupling (36 mV) all made it worse. Shorting the outputs while
+  stage 1 samples brought it to 2.5 mV, and the converter's stage-1 band at ss_cold from 48 to 27 mV with the
+  same ENOB (9.65 bit) and start-up (5 cycles). The loops testbench then stopped with "timestep too small" on
+  xclock.clk_n, at ff with 4 um and 8 um switches and at tt with 2 um and 4 um, while it passes without them.
+  The reset is not in the cells, and the item stays in signoff/pending (output_reset).
+
 - **Stage-8 dummy load.** The dummy was a whole mdac3 with its OTA and common-mode loop. It is now the input
   network alone (cells/levels/dummy.sp), which removes 77 transistors and the OTA current.
 
