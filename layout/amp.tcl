@@ -3,14 +3,7 @@ load mdac1_amp -force
 snap internal
 box values 0 0 0 0
 
-proc paint_box {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc cut {layer x y} {
-    paint_box $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
+source [file join [file dirname [info script]] paint.tcl]
 
 proc place {name type args} {
     magic::gencell sg13g2::$type $name {*}$args
