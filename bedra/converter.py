@@ -16,10 +16,13 @@ TOTAL = PREROLL + POINTS
 AMPLITUDE = 0.6 * 10 ** (-0.5 / 20)  # differential peak, -0.5 dBFS
 RAMP = 100e-9
 EDGE = 100e-12
-STEP_RESETS = (0.3e-9, 0.6e-9, 0.9e-9, 1.2e-9, 1.6e-9, 2.0e-9, 2.5e-9, 3.0e-9, 4.0e-9)  # after each clk edge
+STEP_RESETS = (0.3e-9, 0.45e-9, 0.6e-9, 0.75e-9, 0.9e-9, 1.05e-9, 1.2e-9, 1.4e-9, 1.6e-9, 2.0e-9, 2.5e-9, 3.0e-9, 4.0e-9)  # after each clk edge
 RESET_CYCLES = 2
 SETTLED_V = 10e-3  # common-mode band that counts as settled, as in the loops testbench
 STAGES = 8
+# A run that stops with "timestep too small" is made again once at the second tolerance. At ff the run stopped in
+# cycle 23 at 2e-3 and during the supply ramp at 1e-3, each time with no step down to 1e-20 s converging.
+RELTOLS = (2e-3, 1.5e-3)
 LEVELS = ["cells/levels/mdac1.sp", "cells/levels/stage1.sp", "cells/levels/stage2.sp", "cells/levels/stage3.sp", "cells/levels/flash.sp", "cells/levels/dummy.sp",
           "cells/levels/top.sp", "benches/cosim/correction_cosim.sp"]
 COSIM = "build/rtl/bedra_correction.vvp"
@@ -47,7 +50,7 @@ def clock(vdd):
     return "vclock clk_source 0 pwl(\n+ " + "\n+ ".join(rows) + ")"
 
 
-def deck(root, header, netlist, vdd):
+def deck(root, header, netlist, vdd, reltol=RELTOLS[0]):
     fin = CYCLES / POINTS / PERIOD
     bits = " ".join(f"hi{k} lo{k}" for k in range(1, STAGES + 1))
     saved = [f"v(xdut.r{k}p) v(xdut.r{k}n)" for k in range(1, STAGES + 1)] + [f"v(dout{n})" for n in range(10)]
@@ -58,7 +61,7 @@ def deck(root, header, netlist, vdd):
         "* The d_cosim instance makes ngspice cut trtol from 7 to 1, which quadruples the timepoints, so xtrtol",
         "* restores it. reltol=1e-3 halved the run against 1e-4, and 2e-3 takes a fifth fewer iterations again; at tt",
         "* its codes differed from those at 1e-3 in 2 of 32, by one LSB. Trapezoidal steps stopped with 'timestep too small'.",
-        ".option method=gear reltol=2e-3 xtrtol=7",
+        f".option method=gear reltol={reltol:g} xtrtol=7",
         *[f'.include "{root}/{name}"' for name in LEVELS],
         "",
         "* MACRO",
@@ -180,10 +183,15 @@ def main():
     link = folder / built.name
     link.unlink(missing_ok=True)
     link.symlink_to(built)
-    (folder / "converter.sp").write_text(deck(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd))
-    with open(folder / "ngspice.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "converter.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "ngspice.log").read_text(errors="replace")
+    for reltol in RELTOLS:
+        (folder / "converter.sp").write_text(deck(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, reltol))
+        with open(folder / "ngspice.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", "converter.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        text = (folder / "ngspice.log").read_text(errors="replace")
+        if not done.returncode or "Timestep too small" not in text or reltol == RELTOLS[-1]:
+            break
+        (folder / "ngspice.log").rename(folder / f"ngspice_reltol_{reltol:g}.log")
+        print(f"converter: ngspice stopped with 'timestep too small' at reltol={reltol:g}; running again at the next tolerance", file=sys.stderr)
     if done.returncode:
         raise BenchError(f"ngspice exited with {done.returncode}; see ngspice.log")
     if "Transient op finished" in text:
@@ -213,6 +221,7 @@ def main():
     print(f"latency = {cycles}")
     print(f"latency_remainder_mv = {remainder * 1e3:.3f}")
     print(f"record_first_cycle = {PREROLL}")
+    print(f"solver_reltol = {reltol:g}")
     for name, milliwatts in powers.items():
         print(f"power_{name}_mw = {milliwatts:.4f}")
     print(f"power_mw = {sum(powers.values()):.4f}")

@@ -62,6 +62,12 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
   cycles. At reltol=2e-3 it takes a fifth fewer Newton iterations than at 1e-3 (69,840 against 87,925 at tt, 21.0
   against 26.8 minutes on the loaded machine), and 2 of its 32 codes differed from those at 1e-3, by one LSB. A
   single LSB moves the SNDR of a 32-point record by about 1 dB (62.8 against 60.8 dB in these two runs).
+- **Sporadic stops at ff.** In CI the ff run at reltol=2e-3 stopped with "timestep too small" in cycle 23, 0.86 ns
+  after a falling clk edge, and the same deck at reltol=1e-3 stopped during the supply ramp at 37 ns. The other
+  three corners passed. The clk corners that restart the step now come every 0.15 ns up to 1.2 ns after each
+  edge, and the ff run then passed at 2e-3 (24.7 minutes on an idle machine, ENOB 10.00 bit). A run that still
+  stops this way is made once more at reltol=1.5e-3, the figure solver_reltol says which tolerance gave the
+  codes, and the first log is kept beside the second.
 - **Common mode at ss_cold.** The stage-1 output common mode at the end of amplification drops by up to 100 mV
   while the residue alternates between about +0.5 V and -0.5 V from one cycle to the next, and returns to about
   0.55 V when the residue is small. At ss it moves by about 15 mV and at tt by under 8 mV. This set the 12-cycle
