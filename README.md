@@ -12,7 +12,7 @@ while sampling, then an NMOS common-source stage with RC Miller compensation and
 feedback. The stage-1 sampling switch is a bootstrapped NMOS; stages 2 to 8 use transmission gates. Both depart
 from the folded-cascode OTA and the transmission-gate stage-1 switch that the specification names. With
 transmission gates in place of the bootstrapped switches, the input_switch testbench read -43.7 dBc at ss_cold
-against the -65 dBc row (hand run of the testbench, schematic). The OTA choice rests on the gain that a single
+against the -65 dBc row (hand run of the testbench, schematic, with the earlier 4 um top-plate switches). The OTA choice rests on the gain that a single
 cascode stage keeps at the ends of the swing at ss_cold and 1.08 V. That comparison has not been simulated yet
 and is listed in signoff/pending with the datasheet.
 
@@ -28,32 +28,57 @@ vinp/vinn --> [stage 1] -> [stage 2] -> [stage 3] -> ... -> [stage 8] -> [flash]
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated in ngspice 45 with the kit's models.
-The run that made each one is named beside it. `signoff sim` runs a single testbench of signoff/bedra.toml at one
-corner, on the nominal sample.
+Every figure below is from the whole `signoff run` of `bash .ci/run` on a clean clone of main (commit fe309bc), 8
+cores, 29.7 minutes of wall time, simulated in ngspice 45 with the kit's models. The blocks are schematics, except
+that every testbench holding stage 1 simulates the C-only extraction of the two drawn leaves of mdac1, the OTA
+transistors (mdac1_amp, with each transistor's fingers merged) and the Cs and Cf array (mdac1_array). The rest of
+mdac1 keeps its estimated wire loads. The last three rows judge the drawn leaves alone (signoff/mdac1.toml, DRC
+and LVS clean).
 
 | Row | Limit | tt | ss | ss_cold | ff | Run |
 |---|---|---|---|---|---|---|
-| converter.enob | at least 8.0 bit | 9.55 | 9.98 | 9.09 | 9.73 | CI |
-| converter.startup_cycles | at most 20 | 3 | 4 | 12 | 4 | CI |
-| converter.power_mw | at most 5 mW (tt) | 1.63 | | | | CI |
-| stage1_gain.gain_error_pct, nominal | at most 0.3% | 0.0445 | 0.0751 | 0.0568 | 0.0332 | `signoff sim`, nominal sample |
-| stage1_gain.gain_error_pct, 30 samples | at most 0.3% | worst 0.134 (ss_cold) | | | | CI |
-| stage1_settling.settle_error_pct | at most 0.05% | 0.0015 | 0.0028 | 0.0029 | 0.0016 | CI |
-| comparator.offset_mv, sigma of 30 samples | at most 20 mV | 8.4 to 9.6 (worst ss) | | | | CI |
+| converter.enob | at least 8.0 bit | 9.76 | 10.04 | 9.28 | 10.00 | CI |
+| converter.startup_cycles | at most 20 | 3 | 4 | 5 | 4 | CI |
+| converter.power_mw | at most 5 mW (tt) | 1.65 |  |  |  | CI |
+| stage1_gain.gain_error_pct, worst of 30 samples | at most 0.3% | 0.125 | 0.152 | 0.136 | 0.114 | CI |
+| stage1_settling.settle_error_pct | at most 0.05% | 0.0033 | 0.0033 | 0.0076 | 0.0037 | CI |
+| comparator.offset_mv, sigma of 30 samples | at most 20 mV | 8.8 | 9.6 | 8.5 | 8.4 | CI |
 | comparator.offset_abs_mv, nominal | at most 10 mV | 0.66 | 0.41 | 0.16 | 1.34 | CI |
-| loops.pm1_deg / pm2_deg / pm3_deg | at least 60 deg | 83.1 / 81.0 / 73.6 | 83.0 / 81.5 / 74.1 | 89.1 / 87.0 / 73.2 | 82.6 / 80.5 / 71.5 | CI |
-| loops.cm_pm1_deg / cm_pm2_deg / cm_pm3_deg | at least 45 deg | 140 / 140 / 128 | 140 / 138 / 129 | 140 / 141 / 130 | 143 / 142 / 128 | CI |
-| input_switch.thd_dbc | at most -65 dBc | -72.5 | -71.2 | -66.4 | -86.6 | CI |
+| loops.pm1_deg / pm2_deg / pm3_deg | at least 60 deg | 79.7 / 80.8 / 73.6 | 79.8 / 81.4 / 74.1 | 86.1 / 86.6 / 73.2 | 78.8 / 80.0 / 71.6 | CI |
+| loops.cm_pm1_deg / cm_pm2_deg / cm_pm3_deg | at least 45 deg | 136 / 140 / 128 | 136 / 138 / 129 | 137 / 142 / 130 | 138 / 142 / 127 | CI |
+| input_switch.thd_dbc | at most -65 dBc | -80.3 | -83.1 | -72.4 | -90.6 | CI |
 | clockgen.nonoverlap_ns | at least 1.0 ns | 1.60 | 2.42 | 1.96 | 1.14 | CI |
 | clockgen.early_ns | at least 0.3 ns | 0.72 | 1.07 | 0.81 | 0.51 | CI |
 | logic.failures / unknown_outputs | 0 / 0 | 0 / 0 | | | | CI, Icarus |
+| amp.gm1_ms (mdac1_amp alone) | at least 0.45 mS | 0.580 | 0.492 | 0.592 | 0.678 | CI, signoff/mdac1.toml |
+| array.ratio_error_pct (mdac1_array alone) | at most 0.05% | 0.0057 | 0.0043 | 0.0046 | 0.0055 | CI, signoff/mdac1.toml |
+| array.top_parasitic_ff (mdac1_array alone) | at most 20 fF | 6.81 | 6.84 | 6.77 | 6.81 | CI, signoff/mdac1.toml |
 
-CI is the whole `signoff run signoff/bedra.toml` of `bash .ci/run` on a clean clone, 8 cores, 49 minutes of wall
-time. The converter converts a 64-point record at 31/64 of the clock after a 20-cycle pre-roll, with the
-correction logic in d_cosim; each corner took 46 to 48 minutes of one core. The loop figures of stage 3 are the
-worse of stages 3 and 8. The error model's rows, model agreement and the flow rows have no figure yet (see
-signoff/pending).
+The converter converts a 32-point record at 15/32 of the clock after a 16-cycle pre-roll, with the correction
+logic in d_cosim, and every corner read a latency of 6 cycles. One LSB moves the SNDR of so short a record by
+about 1 dB. The loop figures of stage 3 are the worse of stages 3 and 8. The error model's rows, model agreement
+and the flow rows have no figure yet (see signoff/pending). doc/crossed_corners.md holds the hand runs at six
+crossed corners.
+
+## Run time
+
+The plan budgets the whole run at 200 core-minutes, so that it fits 120 minutes on a 2-core machine. The same CI
+run measured the following, each run on one thread with eight sharing eight cores.
+
+| Testbench | Runs | Share each | Measured each | Core-minutes |
+|---|---|---|---|---|
+| converter | 4 corners | 20 min | 24.4 to 25.3 min | 99.9 |
+| stage1_gain | 30 samples at 4 corners | 20 s | 20 to 31 s (median 27) | 52.1 |
+| comparator | 30 samples and the nominal one at 4 corners | 7 s | 8 to 16 s (median 12.5) | 25.6 |
+| loops | 4 corners | 3 min | 3.7 to 4.8 min | 16.7 |
+| stage1_settling | 4 corners | 1 min | 69 to 74 s | 4.7 |
+| input_switch | 4 corners | 1 min | 64 to 73 s | 4.6 |
+| clockgen | 4 corners | 1 min | 16 to 18 s | 1.1 |
+| logic | 1 | 1 min | under 1 s | 0.0 |
+| planted faults | 3 rows at 4 corners | | 152 s of wall time | about 5.5 |
+| mdac1 drawn leaves | DRC, LVS, extraction, 3 rows | 5 min | 58 s of wall time | about 1.5 |
+
+The total is about 212 core-minutes, over the budget, and is listed in signoff/pending.
 
 ## Use
 
