@@ -2,13 +2,10 @@ SHELL := /bin/bash
 SIGNOFF := signoff
 CONFIG := signoff/bedra.toml
 PYTHON := $(shell [ -x .venv/bin/python ] && echo .venv/bin/python || echo python3)
-CORNERS := tt ss ss_cold ff
+CORNERS := tt,ss,ss_cold,ff
 RUNS := build/signoff/bedra.sim.converter/spec/converter
 
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
-
-space := $(subst ,, )
-comma := ,
 
 .PHONY: rtl typ corners crossed check test draw layout model sweep clean
 
@@ -26,7 +23,7 @@ typ: rtl draw
 	@grep -h "^enob" $(RUNS)/tt/command.log
 
 corners: rtl draw
-	$(SIGNOFF) sim $(CONFIG) converter stage1_gain comparator --corner $(subst $(space),$(comma),$(CORNERS)) --out build/corners
+	$(SIGNOFF) sim $(CONFIG) converter stage1_gain comparator --corner $(CORNERS) --out build/corners
 	@cat build/corners/spec/table.md
 
 # CROSSED CORNERS

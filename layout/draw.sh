@@ -2,7 +2,6 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 kit="$PDK_ROOT/ihp-sg13g2"
-[ -d "$kit" ] || kit="$PDK_ROOT"
 mkdir -p build/layout
 cd build/layout
 rm -f ./*.mag ./*.gds ./*.log
