@@ -154,6 +154,15 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
   to 7,000. Three settle-in cycles instead of four moved the middle region by 0.0034% at ss_cold, and converting
   the top region first moved it by 0.0073%, so four cycles and the order stay.
 
+- **Loose current tolerance.** With abstol=1e-9 as well, one stage1_gain sample at tt stopped with "timestep
+  too small" on ibias in CI. The testbench keeps the default abstol, which took that sample through with 7,261
+  iterations.
+- **Top-plate switches at a crossed corner.** At sf, 1.08 V and -20 C the 4 um top-plate switches of stage 1 let
+  the tracking current of Cs and Cf drop a distorted 40 mV across them, and input_switch read -58.5 dBc. At 8 um
+  it reads -74.5 dBc there (doc/crossed_corners.md).
+- **Settling step at a crossed corner.** stage1_settling stopped in the supply ramp at ss, 1.32 V and -20 C with its
+  10 ns default step, which also read the figure up to 1.8 times low. It now takes at most 1 ns a step.
+
 ## Stage-1 layout
 
 - **Full-width buses.** Metal4 buses running the whole 300 um row of the OTA coupled ph_s into inp (24.7 fF) and
@@ -174,3 +183,7 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
   ties sit in the 2.4 um side gaps.
 - **Ratio read in solver noise.** The array testbench read Cf/Cs from integrated charge, and at reltol=1e-4 the
   ratio carried about 0.01% of noise. That short deck sets reltol=1e-6.
+- **Every finger a transistor.** Magic's extraction of the OTA held 212 transistors instead of 15, and a stage-1
+  testbench took 109 s instead of 61 s. layout/merge_fingers.py merges the fingers of each transistor before the
+  testbenches read the extraction, which moved settle_error_pct at tt from 0.00272% to 0.0028%.
+
