@@ -28,8 +28,8 @@ vinp/vinn --> [stage 1] -> [stage 2] -> [stage 3] -> ... -> [stage 8] -> [flash]
 
 ## Results
 
-Every figure below is from the whole `signoff run` of `bash .ci/run` on a clean clone of main (commit fe309bc), 8
-cores, 29.7 minutes of wall time, simulated in ngspice 45 with the kit's models. The blocks are schematics, except
+Every figure below is from the whole `signoff run` of `bash .ci/run` on a clean clone of main (commit 35e8e66), 8
+cores, 27.4 minutes of wall time, simulated in ngspice 45 with the kit's models. The blocks are schematics, except
 that every testbench holding stage 1 simulates the C-only extraction of the two drawn leaves of mdac1, the OTA
 transistors (mdac1_amp, with each transistor's fingers merged) and the Cs and Cf array (mdac1_array). The rest of
 mdac1 keeps its estimated wire loads. The last three rows judge the drawn leaves alone (signoff/mdac1.toml, DRC
@@ -67,18 +67,20 @@ run measured the following, each run on one thread with eight sharing eight core
 
 | Testbench | Runs | Share each | Measured each | Core-minutes |
 |---|---|---|---|---|
-| converter | 4 corners | 20 min | 24.4 to 25.3 min | 99.9 |
-| stage1_gain | 30 samples at 4 corners | 20 s | 20 to 31 s (median 27) | 52.1 |
-| comparator | 30 samples and the nominal one at 4 corners | 7 s | 8 to 16 s (median 12.5) | 25.6 |
-| loops | 4 corners | 3 min | 3.7 to 4.8 min | 16.7 |
-| stage1_settling | 4 corners | 1 min | 69 to 74 s | 4.7 |
-| input_switch | 4 corners | 1 min | 64 to 73 s | 4.6 |
-| clockgen | 4 corners | 1 min | 16 to 18 s | 1.1 |
+| converter | 4 corners | 20 min | 22.6 to 23.5 min | 91.9 |
+| stage1_gain | 30 samples at 4 corners | 20 s | 16 to 29 s (median 23.5) | 46.7 |
+| comparator | 30 samples and the nominal one at 4 corners | 7 s | 9 to 14 s (median 12.3) | 25.0 |
+| loops | 4 corners | 3 min | 3.3 to 4.2 min | 14.8 |
+| stage1_settling | 4 corners | 1 min | 64 to 73 s | 4.5 |
+| input_switch | 4 corners | 1 min | 51 to 59 s | 3.6 |
+| clockgen | 4 corners | 1 min | 11 to 12 s | 0.8 |
 | logic | 1 | 1 min | under 1 s | 0.0 |
-| planted faults | 3 rows at 4 corners | | 152 s of wall time | about 5.5 |
-| mdac1 drawn leaves | DRC, LVS, extraction, 3 rows | 5 min | 58 s of wall time | about 1.5 |
+| planted faults | 3 rows at 4 corners | | 157 s of wall time | about 5.5 |
+| mdac1 drawn leaves | DRC, LVS, extraction, 3 rows | 5 min | 50 s of wall time | about 1.5 |
 
-The total is about 212 core-minutes, over the budget, and is listed in signoff/pending.
+The total is about 194 core-minutes, inside the budget by a few percent. The run before it, on fe309bc with one
+more hand simulation sharing the machine, took 212. The converter, stage1_gain, comparator and loops each run over
+their own share, which signoff/pending lists.
 
 ## Use
 
