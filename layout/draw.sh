@@ -1,15 +1,19 @@
 #!/bin/bash
 set -euo pipefail
-cd "$(dirname "$0")/.."
+root="$(cd "$(dirname "$0")/.." && pwd)"
 kit="$PDK_ROOT/ihp-sg13g2"
-mkdir -p build/layout
-cd build/layout
-rm -f ./*.mag ./*.gds ./*.log
-for cell in amp array; do
-    magic -dnull -noconsole -rcfile "$kit/libs.tech/magic/ihp-sg13g2.magicrc" "../../layout/$cell.tcl" > "magic_$cell.log" 2>&1
+out="${LAYOUT_OUT:-$root/build/layout}"
+cells=("$@")
+(( ${#cells[@]} )) || cells=(amp array)
+
+mkdir -p "$out"
+cd "$out"
+for cell in "${cells[@]}"; do
+    rm -f "mdac1_$cell.gds" "magic_$cell.log"
+    magic -dnull -noconsole -rcfile "$kit/libs.tech/magic/ihp-sg13g2.magicrc" "$root/layout/$cell.tcl" > "magic_$cell.log" 2>&1
     if grep -q "^Error" "magic_$cell.log" || [ ! -s "mdac1_$cell.gds" ]; then
         grep "^Error" "magic_$cell.log" >&2 || true
-        echo "layout/$cell.tcl failed, see build/layout/magic_$cell.log" >&2
+        echo "layout/$cell.tcl failed, see $out/magic_$cell.log" >&2
         exit 1
     fi
 done
