@@ -13,23 +13,30 @@ cw_t1p t1p 0 80f $ wire 800 um
 cw_t1n t1n 0 80f $ wire 800 um
 
 * INPUTS
-* Every run starts from the supply ramp, and alter sets the source levels between runs, so the
-* mismatch sample stays the same throughout. The inputs rise with the supplies to the common mode,
-* where the latch, held on through the ramp, leaves q low. They step to the level under test while
-* the latch resets.
-vinp inp_source 0 pwl(0 0 100n 0.55 110n 0.55 110.1n 0.625)
-vinn inn_source 0 pwl(0 0 100n 0.55 110n 0.55 110.1n 0.475)
+* The whole search is one transient, so the supplies ramp once and the mismatch sample stays the
+* same. The run pauses after each decision, and alter sets the next level on the dc sources, which
+* reach the pins through a 0.1 ns filter, as an edge of the generator would. The inputs rise with
+* the supplies to the common mode, where the latch, held on through the ramp, leaves q low.
+vramp ramp 0 pwl(0 0 100n 1)
+vsetp setp 0 dc 0.55
+vsetn setn 0 dc 0.55
+rsetp setp setp_edge 1k
+rsetn setn setn_edge 1k
+csetp setp_edge 0 100f
+csetn setn_edge 0 100f
+binp inp_source 0 v = v(ramp) * v(setp_edge)
+binn inn_source 0 v = v(ramp) * v(setn_edge)
 rinp inp_source inp 50
 rinn inn_source inn 50
 cw_inp inp 0 12f $ wire 120 um
 cw_inn inn 0 12f $ wire 120 um
 
 * LATCH CLOCK
-* Decisions latch at 300, 420 and 540 ns. The t1p and t1n taps sit on 10 pF behind about 2.8 kohm,
+* Decisions latch every 120 ns from 300 ns. The t1p and t1n taps sit on 10 pF behind about 2.8 kohm,
 * so they need the 200 ns after the ramp to come within 0.05 mV of their final values, and 110 ns
 * to recover from the kickback of one decision.
-vlatch latch_source 0 pwl(0 0 100n {vdd} 110n {vdd} 110.1n 0 300n 0 300.1n {vdd} 310n {vdd} 310.1n 0
-+ 420n 0 420.1n {vdd} 430n {vdd} 430.1n 0 540n 0 540.1n {vdd})
+vlatch_ramp latch_ramp 0 pwl(0 0 100n {vdd} 110n {vdd} 110.1n 0)
+vlatch latch_source latch_ramp pulse(0 {vdd} 300n 0.1n 0.1n 9.9n 120n)
 rlatch latch_source latch 50
 
 xdut inp inn t1p t1n latch q qb ready vdd 0 comparator
@@ -42,72 +49,80 @@ xdecode_qp q_decode q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xdecode_rn ready_decode ready 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xdecode_rp ready_decode ready vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
-* Near the trip point the latch amplifies solver error. At tt, trip points at reltol=3e-5 match
-* those at 1e-5 to within the 0.06 mV search step, and 1e-4 moved them by one step.
-.option reltol=3e-5 vntol=1e-6
+* Near the trip point the latch amplifies solver error. At ss_cold, nine trip points at reltol=1e-4
+* and vntol=1e-5 matched those at 3e-5 and 1e-6 exactly, at 60% of the run time.
+.option reltol=1e-4 vntol=1e-5
 
 .control
 save v(q) v(ready) v(latch) v(t1p) v(vdd)
 
 * BISECTION
-* Three searches over 150 +/- 64 mV run side by side, one decision each a run: 11 steps at vcm,
-* then 8 steps at vcm - 20 mV and at vcm + 20 mV, which come second and third in the run. Those two
-* start from the state that the decision before them left, which moves a trip point by under 1 mV.
-* A search whose every decision went the same way ends within one step of its bound, as a swapped
-* or dead comparator does. Such a run prints the distance of its bound from Vref/4 as offset_abs_mv
-* and no offset_mv, so the systematic row fails on it and the mismatch row gets no value.
+* Three searches over 150 +/- 64 mV share the run: 11 decisions at vcm, and 7 each at vcm - 20 mV
+* and vcm + 20 mV (1 mV steps, for information), taken in turns for the first seven rounds. Each
+* decision starts from the state that the one before it left, which moves a trip point by under
+* 1 mV. A search whose every decision went the same way ends within one step of its bound, as a
+* swapped or dead comparator does. Such a run prints the distance of its bound from Vref/4 as
+* offset_abs_mv and no offset_mv, so the systematic row fails on it and the mismatch row gets no
+* value.
+let order = vector(26) * 0
+let round = 0
+while round < 7
+  let order[3 * round + 1] = 1
+  let order[3 * round + 2] = 2
+  let round = round + 1
+end
+let order[25] = 3
+let common = vector(4) * 0 + 0.55
+let common[1] = 0.53
+let common[2] = 0.57
 let low = vector(3) * 0 + 0.086
 let high = vector(3) * 0 + 0.214
 let middle = (low + high) / 2
-let step = 0
-while step < 11
-  let middle = (low + high) / 2
-  let level_p = 0.55 + middle[0] / 2
-  let level_n = 0.55 - middle[0] / 2
-  if step < 8
-    let cm_low_p = 0.53 + middle[1] / 2
-    let cm_low_n = 0.53 - middle[1] / 2
-    let cm_high_p = 0.57 + middle[2] / 2
-    let cm_high_n = 0.57 - middle[2] / 2
-    alter @vinp[pwl] = [ 0 0 100n 0.55 110n 0.55 110.1n $&level_p 310n $&level_p 310.1n $&cm_low_p 430n $&cm_low_p 430.1n $&cm_high_p ]
-    alter @vinn[pwl] = [ 0 0 100n 0.55 110n 0.55 110.1n $&level_n 310n $&level_n 310.1n $&cm_low_n 430n $&cm_low_n 430.1n $&cm_high_n ]
-    tran 50p 543n 0 5n
+
+alter vsetp dc = 0.6
+alter vsetn dc = 0.5
+stop when time > 105n
+tran 50p 3306n 0 5n
+let decision = 0
+while decision < 26
+  let search = order[decision]
+  if search < 3
+    let level = middle[search]
   else
-    alter @vinp[pwl] = [ 0 0 100n 0.55 110n 0.55 110.1n $&level_p ]
-    alter @vinn[pwl] = [ 0 0 100n 0.55 110n 0.55 110.1n $&level_n ]
-    tran 50p 303n 0 5n
+    let level = (low[0] + high[0]) / 2 + 0.001
   end
-  let half = v(vdd)[length(v(vdd)) - 1] / 2
-  let search = 0
-  while search < 3
-    if (search = 0) | (step < 8)
-      let index = floor(mean(time lt (303e-9 + search * 120e-9)) * length(time) + 0.5)
-      if v(q)[index] > half
-        let high[search] = middle[search]
-      else
-        let low[search] = middle[search]
-      end
+  let level_p = common[search] + level / 2
+  let level_n = common[search] - level / 2
+  alter vsetp dc = $&level_p
+  alter vsetn dc = $&level_n
+  delete all
+  let pause = 310.2e-9 + decision * 120e-9
+  if decision < 25
+    stop when time > $&pause
+  end
+  resume
+  if search < 3
+    let sample = 303e-9 + decision * 120e-9
+    let index = floor(mean(time lt sample) * length(time) + 0.5)
+    if v(q)[index] > v(vdd)[index] / 2
+      let high[search] = middle[search]
+    else
+      let low[search] = middle[search]
     end
-    let search = search + 1
+    let middle[search] = (low[search] + high[search]) / 2
   end
-  destroy all
-  let step = step + 1
+  let decision = decision + 1
 end
 let trip = (low + high) / 2
 let pinned = (low[0] = 0.086) | (high[0] = 0.214) | (low[1] = 0.086) | (high[1] = 0.214) | (low[2] = 0.086) | (high[2] = 0.214)
 
 * DECISION AT 1 MV OVERDRIVE
-let level_p = 0.55 + (trip[0] + 0.001) / 2
-let level_n = 0.55 - (trip[0] + 0.001) / 2
-alter @vinp[pwl] = [ 0 0 100n 0.55 110n 0.55 110.1n $&level_p ]
-alter @vinn[pwl] = [ 0 0 100n 0.55 110n 0.55 110.1n $&level_n ]
-tran 50p 306n 0 5n
 let half = v(vdd)[length(v(vdd)) - 1] / 2
-meas tran latch_edge when v(latch)=$&half rise=1 td=299n
-meas tran ready_edge when v(ready)=$&half rise=1 td=299n
-meas tran tap_rest find v(t1p) at=299n
-meas tran tap_top max v(t1p) from=300n to=306n
-meas tran tap_bottom min v(t1p) from=300n to=306n
+meas tran latch_edge when v(latch)=$&half rise=1 td=3299n
+meas tran ready_edge when v(ready)=$&half rise=1 td=3299n
+meas tran tap_rest find v(t1p) at=3299n
+meas tran tap_top max v(t1p) from=3300n to=3306n
+meas tran tap_bottom min v(t1p) from=3300n to=3306n
 
 * FIGURES
 if pinned = 0
