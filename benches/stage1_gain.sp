@@ -66,16 +66,16 @@ rinn inn_source vinn 50
 * SOLVER
 * The comparators' regeneration and the phase edges took most of the Newton iterations, so the
 * relative and charge tolerances are loosened. A looser current tolerance (abstol=1e-9) stopped one
-* sample at tt with "timestep too small" on ibias. The residue's slow tail needs the 1 ns maximum
-* step in tran, because a 10 ns step read the gain error up to 0.02% high. With abstol=1e-9 as well, each
-* region agreed within 0.001% with a run at the configured tolerances and a 0.5 ns step, and dropping
-* abstol moved one tt sample by 0.0001%.
+* sample at tt with "timestep too small" on ibias. The residue's slow tail sets the largest step: a
+* 10 ns step read the gain error up to 0.02% high, 4 ns up to 0.023% and 3 ns up to 0.004%, while 2 ns
+* stayed within 0.0003% of 1 ns at tt and ss_cold with a sixth fewer iterations. At a 1 ns step the
+* loosened tolerances agreed within 0.001% with the configured ones at a 0.5 ns step.
 .options reltol=3e-4 chgtol=1e-12
 
 .save v(vinp) v(vinn) v(r1p) v(r1n) v(ph1e) v(ph2e)
 
 .control
-tran 10n 1102.5n 0 1n
+tran 10n 1102.5n 0 2n
 rusage trantime tranpoints traniter
 let half = vecmax(v(ph1e)) / 2
 let input = v(vinp) - v(vinn)
