@@ -39,10 +39,14 @@ crossed: rtl draw
 	done; exit $$status
 
 # DRAWN LEAVES OF MDAC1
+# The testbenches read the extractions of the leaves with multi-finger transistors with their fingers merged.
+FINGERED := mdac1_amp mdac1_switch
+
 draw:
 	bash layout/draw.sh
-	$(SIGNOFF) extract signoff/mdac1.toml mdac1_amp
-	$(PYTHON) layout/merge_fingers.py build/extracted/mdac1_amp.spice build/extracted/mdac1_amp.merged.spice
+	$(SIGNOFF) extract signoff/mdac1.toml $(FINGERED)
+	for cell in $(FINGERED); do \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; done
 
 layout: draw
 	$(SIGNOFF) run signoff/mdac1.toml --only drc,lvs,pex

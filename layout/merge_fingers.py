@@ -3,13 +3,14 @@
 Magic writes every gate finger as a device of its own, which multiplied the transistors of mdac1_amp from 15 to
 212 and doubled the time of a stage-1 testbench. Fingers with the same model, length, gate, bulk and pair of
 diffusion nets are one device: widths, junction areas and perimeters add up and ng counts the fingers. The
-capacitors are kept as extracted.
+capacitors, MIM capacitors and resistors are kept as extracted.
 """
 import re
 import sys
 from pathlib import Path
 
 DEVICE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\w+)\s+(.*)$")
+PASSIVE = re.compile(r"^X\S+(\s+\S+){2,3}\s+(cap_cmim|rppd|rhigh|rsil)\s")
 SIZE = re.compile(r"(\w+)=(\S+)")
 SCALE = {"p": 1e-12, "u": 1e-6, "n": 1e-9, "f": 1e-15, "m": 1e-3}
 JUNCTIONS = {"ad": "as", "pd": "ps"}
@@ -31,7 +32,7 @@ def merge(lines):
     for line in lines:
         match = DEVICE.match(line)
         if not match:
-            if line.startswith("X"):
+            if line.startswith("X") and not PASSIVE.match(line):
                 raise NetlistError(f"can't read the device line {line!r}")
             rest.append(line)
             continue

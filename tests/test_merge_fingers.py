@@ -26,6 +26,13 @@ def test_fingers_of_one_device_add_up():
     assert "C0 a vss 1f" in merged and merged[-1] == ".ends amp"
 
 
+def test_passives_are_kept():
+    lines = HEAD + ["X3 a c cap_cmim l=23.1u w=23.1u", "X4 b c vss rppd w=1u l=5u"] + TAIL
+    merged, count = merge_fingers.merge(lines)
+    assert count == 0
+    assert lines[1] in merged and lines[2] in merged
+
+
 @pytest.mark.parametrize("line", ["X0 a b c vss sg13_lv_nmos w=1u", "X0 a b sg13_lv_nmos w=1u l=1u", "X0 a b c vss sg13_lv_nmos ad=1q pd=1u as=1p ps=1u w=1u l=1u"])
 def test_garbled_devices_fail(line):
     with pytest.raises(merge_fingers.NetlistError):
