@@ -49,10 +49,10 @@ rph2e ph2e_source ph2e 50
 rph2eb ph2eb_source ph2eb 50
 
 * INPUT
-* A -0.5 dBFS tone at 15/31 of the 10 MHz clock (4.839 MHz) starts after the ramp. The 31 samples
-* from cycle 5 on hold exactly 15 periods, and harmonics 2 to 7 fall on bins 1, 2, 3, 12, 13 and 14.
-vinp inp_source vcm sin(0 0.2832 4.83871e6 100n)
-vinn inn_source vcm sin(0 -0.2832 4.83871e6 100n)
+* A -0.5 dBFS tone at 11/23 of the 10 MHz clock (4.783 MHz) starts after the ramp. The 23 samples
+* from cycle 9 on hold exactly 11 periods, and harmonics 2 to 7 fall on bins 1, 2, 3, 8, 9 and 10.
+vinp inp_source vcm sin(0 0.2832 4.7826087e6 100n)
+vinn inn_source vcm sin(0 -0.2832 4.7826087e6 100n)
 rinp inp_source vinp 50
 rinn inn_source vinn 50
 
@@ -63,7 +63,7 @@ rinn inn_source vinn 50
 + v(xs1.xmdac.xnet.bfp) v(xs1.xmdac.xnet.bfn)
 
 .control
-tran 1n 3.6u 0 2n
+tran 1n 3.2u 0 2n
 rusage time tranpoints
 let half = vecmax(v(ph1e)) / 2
 
@@ -74,10 +74,10 @@ let half = vecmax(v(ph1e)) / 2
 let across_p = v(xs1.xmdac.xnet.bsp) + v(xs1.xmdac.xnet.bfp) - 2 * v(xs1.xmdac.sump)
 let across_n = v(xs1.xmdac.xnet.bsn) + v(xs1.xmdac.xnet.bfn) - 2 * v(xs1.xmdac.sumn)
 let across = (across_p - across_n) / 2
-meas tran first_edge when v(ph1e)=$&half fall=1 td=500n
-let held = vector(31)
+meas tran first_edge when v(ph1e)=$&half fall=1 td=900n
+let held = vector(23)
 let count = 0
-while count < 31
+while count < 23
   let instant = first_edge + count * 100e-9
   let after = floor(mean(time lt instant) * length(time) + 0.5)
   let before = after - 1
@@ -88,33 +88,33 @@ end
 
 * COMMON MODE SETTLED
 * The samples are taken against the top-plate common mode, which the bias block sets through vcmi.
-* Its means at the sampling edges over the first and the last 15 cycles of the record must agree
+* Its means at the sampling edges over the first and the last 11 cycles of the record must agree
 * within 10 mV, or the record started before the bias had settled. The stage-1 output common mode
 * is no guide here, because at ss_cold it moves by over 100 mV with the residue.
 let common = (v(xs1.xmdac.sump) + v(xs1.xmdac.sumn)) / 2
 let early_sum = 0
 let late_sum = 0
 let count = 0
-while count < 31
+while count < 23
   let instant = first_edge + count * 100e-9
   let after = floor(mean(time lt instant) * length(time) + 0.5)
-  if count < 15
+  if count < 11
     let early_sum = early_sum + common[after]
   end
-  if count > 15
+  if count > 11
     let late_sum = late_sum + common[after]
   end
   let count = count + 1
 end
-let common_drift_mv = abs(late_sum - early_sum) / 15 * 1000
+let common_drift_mv = abs(late_sum - early_sum) / 11 * 1000
 
 * HARMONICS
-let phase = 2 * pi * vector(31) / 31
-let fundamental = sqrt(mean(held * cos(15 * phase))^2 + mean(held * sin(15 * phase))^2)
+let phase = 2 * pi * vector(23) / 23
+let fundamental = sqrt(mean(held * cos(11 * phase))^2 + mean(held * sin(11 * phase))^2)
 let harmonics = 0
 let order = 2
 while order <= 7
-  let harmonics = harmonics + mean(held * cos(15 * order * phase))^2 + mean(held * sin(15 * order * phase))^2
+  let harmonics = harmonics + mean(held * cos(11 * order * phase))^2 + mean(held * sin(11 * order * phase))^2
   let order = order + 1
 end
 let thd_dbc = 20 * log10(sqrt(harmonics) / fundamental)

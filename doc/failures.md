@@ -93,6 +93,11 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
 - **One ramped run per decision.** From a supply ramp, a whole run per decision cost about 690 timepoints and
   20 s a sample. The three trip-point searches now share each run, with a 5 ns step ceiling between decisions
   and reltol=3e-5.
+- **Twelve ramps a sample.** The shared runs still took 12.3 s a sample in CI against a 7 s share, and the ramp
+  and tap settling were repeated in each of the twelve runs. The search is now one transient that pauses after
+  each decision, and alter sets the next level, at reltol=1e-4 and vntol=1e-5 (nine ss_cold and five ff runs gave
+  the same trip points as at 3e-5 and 1e-6). About 6 s a sample. Each vcm decision now follows the cm decision
+  before it rather than a fresh ramp, which moved the ss_cold trip points by +0.1 to +1.3 mV.
 - **A voided run is no catch.** The deck first voided a run whose search was pinned at its bound, with an
   Error line. signoff counts a voided run as a run that could not be made, not as a failed figure, so the planted
   swapped input pair was not caught. A pinned run now prints the bound's distance from Vref/4 as offset_abs_mv,
@@ -163,6 +168,16 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
 - **Settling step at a crossed corner.** stage1_settling stopped in the supply ramp at ss, 1.32 V and -20 C with its
   10 ns default step, which also read the figure up to 1.8 times low. It now takes at most 1 ns a step.
 
+- **Recovery read across an input step.** stage1_settling read the over-range recovery as the spread of the
+  residue over a 340 ns window, and that window took in the input step to the next level at 935 ns, which couples
+  a 5 mV glitch through the open input switches. It read 0.83% at tt. The deck now compares the mid-scale residue
+  after the over-range sample with the one after a mid-scale sample (0.0019% at tt, 0.012% at ss_cold), and each
+  input level is set just after an amplification phase ends.
+- **Record start in the tracking test.** input_switch read -80.0 dBc at tt on 31 samples from cycle 5 and -88.6 dBc
+  on the same record from cycle 9, because the bias was still settling (the drift of vcmi, listed in
+  signoff/pending). The record is now 23 samples from cycle 9 (-85.2 dBc at tt), which also costs a tenth less
+  run time.
+
 ## Stage-1 layout
 
 - **Full-width buses.** Metal4 buses running the whole 300 um row of the OTA coupled ph_s into inp (24.7 fF) and
@@ -187,3 +202,17 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
   testbench took 109 s instead of 61 s. layout/merge_fingers.py merges the fingers of each transistor before the
   testbenches read the extraction, which moved settle_error_pct at tt from 0.00272% to 0.0028%.
 
+- **Stale cell view.** Redrawing into a folder that still held the previous .mag merged the old paint with the
+  new, because Magic's `load -force` reads the file back, and every net of mdac1_cmfb was shorted. Extraction of
+  that short then hung in ext2spice for over 10 minutes instead of failing. layout/draw.sh deletes the .mag
+  before each drawing.
+- **Well spacing.** The vbp well of xs2nc sat 1.68 um from the vdd well of xs2nbp, and NW.b1 needs 1.8 um. The
+  quiet-node procedure of layout/cmfb.tcl leaves 2.0 um after its last column.
+- **Clock beside the quiet nodes.** With the rows of layout/row.tcl alone, the gate riser of each common-mode
+  switch lay between two cmfb risers, which put 6.5 fF between cmfb and ph_sb and 4.6 fF between vbp and ph_ab.
+  Those switches now take their gate and drain risers on the far side of the device (1.3 and 1.4 fF).
+- **Resistor without its marker.** Magic writes rppd without EXTBlock (111/0), and LVS then found no resistor.
+  layout/comp_extblock.py draws the marker over each resistor body after Magic writes the GDS. A first version
+  ended with `sys.exit` on failure, which KLayout's batch mode turns into exit status 0, so it raises instead.
+- **A procedure named switch.** A layout procedure named `switch` would replace Tcl's own `switch` command, which
+  the kit's generators use. The wide-device procedure of layout/switch.tcl is named `wide`.
