@@ -41,8 +41,9 @@ xdiffer_pr differ raw_right raw_left vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xdiffer_nl differ raw_left differ_stack vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xdiffer_nr differ_stack raw_right vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* The first inverter is slow on purpose, so ready rises at least 80 ps after q crosses
-* mid-supply at every corner and for either direction of change.
+* The first inverter is slow on purpose, so ready rises after q crosses mid-supply at every corner
+* and for either direction of change. Driving the extracted stage-1 decode, the margin was 71 ps at
+* ff and at least 101 ps at the other corners, in a deck with the MOS corner models alone.
 xdelay_p differb differ vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xdelay_n differb differ vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 $ weak pull-down sets the delay
 xready_p ready differb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1

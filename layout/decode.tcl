@@ -16,7 +16,8 @@ source [file join [file dirname [info script]] row.tcl]
 set ports {hi lo hi_ready lo_ready ph_a sp sp_b sn sn_b sz sz_b vdd vss}
 
 # A 0.5 um nmos has no room for vias on its stripes, so the stripes run out sideways in metal1 to pads on
-# either side. Its body is the substrate, tied by the rings of its neighbours.
+# either side. Its body is the substrate, tied by the rings of its neighbours, so every one is placed beside a
+# ringed nmos: latch-up allows at most 20 um to a substrate tie (LU.b).
 proc narrow {name x drain source gate} {
     set def [place $name sg13_lv_nmos w 0.5 l 0.13 nf 1 guard 0 conn_gates 1 topc 1 botc 0 viasrc 0 viadrn 0]
     set x [expr {$x + 2.0}]
@@ -71,7 +72,7 @@ proc select_bus {net y reach} {
 # above the other row, so that the two rows face each other across their buses. The nets of the enable path
 # take the buses nearest their devices and share as few as possible between the rows.
 set select_nets {en_b en sz_b sp z1 z2 p1 sp_b sz o_b a_b vss vdd}
-set enable_nets {en_b e1 e2 sn n1 sn_b ph_a hi_ready lo_ready o hi lo a1 o1 o_b a_b vss vdd}
+set enable_nets {en_b hi lo e1 e2 sn n1 sn_b ph_a hi_ready lo_ready o a1 o1 o_b a_b vss vdd}
 set top [expr {2 * 3.0 + [llength $select_nets] + [llength $enable_nets] - 1}]
 low_buses $select_nets
 
@@ -112,12 +113,12 @@ unset bus reach
 low_buses $enable_nets
 
 set x 0
+set x [single xe6 sg13_lv_nmos 1.5 0.13 1 $x e2 vss lo_ready vss]
+set x [single xe5 sg13_lv_nmos 1.5 0.13 1 $x e1 e2 hi_ready vss]
 set x [single xe1 sg13_lv_pmos 1 0.13 1 $x en_b vdd ph_a vdd]
 set x [single xe2 sg13_lv_pmos 1 0.13 1 $x en_b vdd hi_ready vdd]
 set x [single xe3 sg13_lv_pmos 1 0.13 1 $x en_b vdd lo_ready vdd]
 set x [single xe4 sg13_lv_nmos 1.5 0.13 1 $x en_b e1 ph_a vss]
-set x [single xe5 sg13_lv_nmos 1.5 0.13 1 $x e1 e2 hi_ready vss]
-set x [single xe6 sg13_lv_nmos 1.5 0.13 1 $x e2 vss lo_ready vss]
 
 set x [narrow xn3 $x sn vss en_b]
 set x [single xn1 sg13_lv_pmos 2 0.13 1 $x n1 vdd en_b vdd]
@@ -126,16 +127,18 @@ set x [narrow xn4 $x sn vss o_b]
 set x [single xn6 sg13_lv_nmos 1 0.13 1 $x sn_b vss sn vss]
 set x [single xn5 sg13_lv_pmos 2 0.13 1 $x sn_b vdd sn vdd]
 
-set x [single xa1 sg13_lv_pmos 1 0.13 1 $x a_b vdd hi vdd]
-set x [single xa2 sg13_lv_pmos 1 0.13 1 $x a_b vdd lo vdd]
-set x [single xo1 sg13_lv_pmos 2 0.13 1 $x o1 vdd hi vdd]
-set x [single xo2 sg13_lv_pmos 2 0.13 1 $x o o1 lo vdd]
+# The code gates keep hi and lo short, because the comparators drive them through small latches and their
+# ready outputs must still follow them.
 set x [single xo5 sg13_lv_pmos 1 0.13 1 $x o_b vdd o vdd]
-set x [single xa3 sg13_lv_nmos 1 0.13 1 $x a_b a1 hi vss]
-set x [narrow xo3 $x o vss hi]
-set x [narrow xo4 $x o vss lo]
-set x [single xa4 sg13_lv_nmos 1 0.13 1 $x a1 vss lo vss]
 set x [narrow xo6 $x o_b vss o]
+set x [single xa2 sg13_lv_pmos 1 0.13 1 $x a_b vdd lo vdd]
+set x [single xo2 sg13_lv_pmos 2 0.13 1 $x o o1 lo vdd]
+set x [single xa4 sg13_lv_nmos 1 0.13 1 $x a1 vss lo vss]
+set x [narrow xo4 $x o vss lo]
+set x [narrow xo3 $x o vss hi]
+set x [single xa3 sg13_lv_nmos 1 0.13 1 $x a_b a1 hi vss]
+set x [single xo1 sg13_lv_pmos 2 0.13 1 $x o1 vdd hi vdd]
+set x [single xa1 sg13_lv_pmos 1 0.13 1 $x a_b vdd hi vdd]
 
 # LINKS BETWEEN THE ROWS
 # Each shared net crosses between its two buses where both already run, in a column clear of every riser,

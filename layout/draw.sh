@@ -4,7 +4,7 @@ root="$(cd "$(dirname "$0")/.." && pwd)"
 kit="$PDK_ROOT/ihp-sg13g2"
 out="${LAYOUT_OUT:-$root/build/layout}"
 cells=("$@")
-(( ${#cells[@]} )) || cells=(amp array boot comp cmfb switch)
+(( ${#cells[@]} )) || cells=(amp array boot comp cmfb decode switch)
 
 mkdir -p "$out"
 cd "$out"
