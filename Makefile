@@ -7,7 +7,7 @@ RUNS := build/signoff/bedra.sim.converter/spec/converter
 
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: rtl typ corners crossed check test draw layout model sweep clean
+.PHONY: rtl typ corners crossed check test draw layout picture model sweep clean
 
 # CORRECTION LOGIC
 rtl: build/rtl/bedra_correction.vvp
@@ -50,6 +50,11 @@ draw:
 
 layout: draw
 	$(SIGNOFF) run signoff/mdac1.toml --only drc,lvs,pex
+
+# doc/mdac1_layout.png is generated here, with the leaves in three rows.
+picture: draw
+	klayout -b -r layout/snapshot.py -rd gds_folder=build/layout -rd picture=doc/mdac1_layout.png -rd width=1200 -rd height=480 \
+	  -rd "cells=mdac1_amp,mdac1_comp;mdac1_array,mdac1_switch;mdac1_boot,mdac1_cmfb,mdac1_decode"
 
 # SIGN-OFF
 test:
