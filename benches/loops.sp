@@ -59,7 +59,6 @@ cw_lo_ready lo_ready vss 5f $ wire 50 um
 .ends probe_stage3
 
 * SHARED BLOCKS
-xclock clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 clockgen
 xbias ibias vbp vbpc vbnc vbn vcmi vdd 0 bias
 xladder refp refn vcm t1p t1n t2p t2n vdd 0 ladder
 
@@ -104,9 +103,27 @@ rvcm vcm_source vcm 25
 vibias ibias_source 0 dc {vdd} pwl(0 0 100n {vdd})
 iibias ibias_source ibias dc 20u pwl(0 0 100n 20u)
 
-* CLOCK AND INPUT
-vclock clk_source 0 dc 0 pulse(0 {vdd} 0 100p 100p 54.9n 100n)
-rclock clk_source clk 50
+* PHASES AND INPUT
+* Sources stand in for the clock generator with its timing at ss, as in the stage-1 testbenches: 2.4 ns
+* between phases, early phases falling 1.1 ns ahead, 200 ps edges, clocking from the end of the ramp.
+* The complements are referred to vdd so that they follow it. With the generator in place the clocked
+* run took twice as long, and the figures at tt moved by at most 0.4 degree and 0.6 dB.
+vph1 ph1_source 0 dc 0 pulse(0 {vdd} 105.5n 200p 200p 52.3n 100n)
+vph1b ph1b_source vdd dc 0 pulse(0 {-vdd} 105.5n 200p 200p 52.3n 100n)
+vph1e ph1e_source 0 dc 0 pulse(0 {vdd} 105.5n 200p 200p 51.2n 100n)
+vph1eb ph1eb_source vdd dc 0 pulse(0 {-vdd} 105.5n 200p 200p 51.2n 100n)
+vph2 ph2_source 0 dc 0 pulse(0 {vdd} 160.45n 200p 200p 42.35n 100n)
+vph2b ph2b_source vdd dc 0 pulse(0 {-vdd} 160.45n 200p 200p 42.35n 100n)
+vph2e ph2e_source 0 dc 0 pulse(0 {vdd} 160.45n 200p 200p 41.25n 100n)
+vph2eb ph2eb_source vdd dc 0 pulse(0 {-vdd} 160.45n 200p 200p 41.25n 100n)
+rph1 ph1_source ph1 50
+rph1b ph1b_source ph1b 50
+rph1e ph1e_source ph1e 50
+rph1eb ph1eb_source ph1eb 50
+rph2 ph2_source ph2 50
+rph2b ph2b_source ph2b 50
+rph2e ph2e_source ph2e 50
+rph2eb ph2eb_source ph2eb 50
 rinp vcm_source vinp 50
 rinn vcm_source vinn 50
 
@@ -394,8 +411,16 @@ option reltol=1e-4
 optran 0 1 1 0 10u 0
 define tian(tv, ti) (tv*ti - 1)/(tv + ti + 2)
 
-* ODD STAGES, CLOCK HELD LOW
-alter vclock dc = 0
+* ODD STAGES, PH2 HELD HIGH
+alter vph1 dc = 0
+alter vph1b dc = 0
+alter vph1e dc = 0
+alter vph1eb dc = 0
+let vdd_low = -vdd_hold
+alter vph2 dc = $&vdd_hold
+alter vph2b dc = $&vdd_low
+alter vph2e dc = $&vdd_hold
+alter vph2eb dc = $&vdd_low
 alter vsel_s1 dc = 1
 alter vsel_s3 dc = 1
 
@@ -477,8 +502,15 @@ alter @iin3n[acphase] = 0
 alter vsel_s1 dc = 0
 alter vsel_s3 dc = 0
 
-* EVEN STAGES, CLOCK HELD HIGH
-alter vclock dc = $&vdd_hold
+* EVEN STAGES, PH1 HELD HIGH
+alter vph2 dc = 0
+alter vph2b dc = 0
+alter vph2e dc = 0
+alter vph2eb dc = 0
+alter vph1 dc = $&vdd_hold
+alter vph1b dc = $&vdd_low
+alter vph1e dc = $&vdd_hold
+alter vph1eb dc = $&vdd_low
 alter vsel_s2 dc = 1
 alter vsel_s8 dc = 1
 

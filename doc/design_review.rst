@@ -139,8 +139,9 @@ clone. Each finding below failed or could fail in that run.
        read as a smaller relative error.
      - major
      - settle_error_pct is referred to Vref (0.6 V); the deck prints the residue at the start of amplification and
-       the error after an over-range recovery (1.2 times full scale, then mid-scale).
-     - stage1_settling at every corner.
+       the recovery error: the mid-scale residue after a sample at 1.2 times full scale against the same residue
+       after a mid-scale sample, relative to Vref.
+     - stage1_settling at every corner; own row stage1_recovery (at most 0.05%).
    * - C5
      - The comparator bench could not fail for a swapped or dead comparator, because a pinned bisection gives the
        same offset in every sample and a sigma of zero.

@@ -87,6 +87,10 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
 
 - **Stage-8 dummy load.** The dummy was a whole mdac3 with its OTA and common-mode loop. It is now the input
   network alone (cells/levels/dummy.sp), which removes 77 transistors and the OTA current.
+- **Step ceiling and pre-roll.** With all seven stage-1 leaves extracted the converter took about 22.7 minutes
+  at tt with six runs sharing eight cores, against a 20 minute share. A 4 ns step ceiling gave the same 32 codes
+  in the same time, so the ceiling is not what sets the run time. The pre-roll is now 13 cycles, the
+  largest start-up (5 at ss_cold) and the latency (6) with 2 to spare.
 
 ## Comparator, input-switch and clock testbenches
 
@@ -130,6 +134,11 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
   100 uA and 50 uA, and the mixed sweeps agree with separate injections within 0.02 degrees at tt.
 - **S-parameter analysis.** ngspice's sp analysis would give every injection from one operating point, but it
   took 126 s for 9 ports and hung at 16, and `meas sp` crashed. It is not used.
+- **Clock generator in the clocked run.** With all seven stage-1 leaves extracted the loops testbench took about
+  215 s at tt, 171 s of it in the clocked run, against a 3 minute share. A tighter step ceiling (5 ns) made the
+  run slower, and reltol=2e-3 saved only a tenth. Phase sources with the generator's timing at ss, as in the
+  stage-1 testbenches, halved the clocked run (78 s) and moved the figures at tt by at most 0.4 degree and
+  0.6 dB.
 
 ## Stage-1 testbenches
 
