@@ -32,15 +32,7 @@ proc quiet {name type w x side drain gate source} {
     identify $name
 
     set ring [expr {$half + 0.66}]
-    if {$w >= 2} {
-        set low_y [expr {-$w / 4.0}]
-        set high_y [expr {$w / 4.0}]
-    } else {
-        set low_y -0.2
-        set high_y 0.21
-    }
-    set gate_y [expr {$w / 2.0 + 0.22}]
-    set body_y [expr {-$w / 2.0 - 0.45}]
+    lassign [heights $w] low_y high_y gate_y body_y
     cut via1 [expr {$centre - $half}] $low_y
     cut via1 [expr {$centre + $half}] $high_y
     paint_box metal2 [expr {$centre - $half - 0.15}] [expr {-$gate_y - 0.1}] [expr {$centre + $half + 0.15}] [expr {-$gate_y + 0.1}]

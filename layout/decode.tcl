@@ -38,16 +38,6 @@ proc narrow {name x drain source gate} {
     return [expr {$x + 4.5}]
 }
 
-# One metal4 bus a net, 1 um apart from y = 3 um up. The devices here are at most 2 um wide, so the buses
-# can start lower than the ones of the OTA rows.
-proc low_buses {nets} {
-    global bus
-    set y 3.0
-    foreach net $nets {
-        set bus($net) $y
-        set y [expr {$y + 1.0}]
-    }
-}
 
 # Bus metal and label of one net of the select row, as finish_buses draws them. A net that the enable row
 # shares takes its label there.
@@ -74,7 +64,8 @@ proc select_bus {net y reach} {
 set select_nets {en_b en sz_b sp z1 z2 p1 sp_b sz o_b a_b vss vdd}
 set enable_nets {en_b hi lo e1 e2 sn n1 sn_b ph_a hi_ready lo_ready o a1 o1 o_b a_b vss vdd}
 set top [expr {2 * 3.0 + [llength $select_nets] + [llength $enable_nets] - 1}]
-low_buses $select_nets
+# The devices are at most 2 um wide, so the buses start 3 um up rather than 8.
+buses $select_nets 3.0
 
 set x 0
 set x [single xp5 sg13_lv_pmos 2 0.13 1 $x sp_b vdd sp vdd]
@@ -110,7 +101,7 @@ foreach net [array names bus] {
 unset bus reach
 
 # ENABLE, MINUS-ONE AND CODE ROW
-low_buses $enable_nets
+buses $enable_nets 3.0
 
 set x 0
 set x [single xe6 sg13_lv_nmos 1.5 0.13 1 $x e2 vss lo_ready vss]

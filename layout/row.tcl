@@ -14,6 +14,19 @@ proc riser {net x y} {
     cut via3 $x $bus($net)
 }
 
+# Heights of the via rows on the even and odd stripes, of the gate contacts and of the body tap, for a device
+# w um wide centred at y = 0
+proc heights {w} {
+    if {$w >= 2} {
+        set even [expr {-$w / 4.0}]
+        set odd [expr {$w / 4.0}]
+    } else {
+        set even -0.2
+        set odd 0.21
+    }
+    return [list $even $odd [expr {$w / 2.0 + 0.22}] [expr {-$w / 2.0 - 0.45}]]
+}
+
 # One device centred at (x, 0) with a guard ring. Even and odd stripes are strapped in metal2, and the
 # straps, the gate and the ring go up in metal3 to their buses from columns right of the ring.
 # Returns the x just past the columns.
@@ -26,15 +39,7 @@ proc device {name type w l nf x even odd gate body} {
     set pitch [expr {$l + 0.38}]
     set half [expr {$nf * $pitch / 2.0}]
     set ring [expr {$x + $half + 0.66}]
-    if {$w >= 2} {
-        set even_y [expr {-$w / 4.0}]
-        set odd_y [expr {$w / 4.0}]
-    } else {
-        set even_y -0.2
-        set odd_y 0.21
-    }
-    set gate_y [expr {$w / 2.0 + 0.22}]
-    set body_y [expr {-$w / 2.0 - 0.45}]
+    lassign [heights $w] even_y odd_y gate_y body_y
 
     for {set stripe 0} {$stripe <= $nf} {incr stripe} {
         cut via1 [expr {$x - $half + $stripe * $pitch}] [expr {$stripe % 2 ? $odd_y : $even_y}]
@@ -70,10 +75,10 @@ proc single {name type w l nf x even odd gate body} {
     return [device $name $type $w $l $nf [expr {$x + $nf * ($l + 0.38) / 2.0 + 0.66}] $even $odd $gate $body]
 }
 
-# One metal4 bus a net, 1 um apart, from y = 8 um up in the order given
-proc buses {nets} {
+# One metal4 bus a net, 1 um apart, from y = start up in the order given
+proc buses {nets {start 8.0}} {
     global bus
-    set y 8.0
+    set y $start
     foreach net $nets {
         set bus($net) $y
         set y [expr {$y + 1.0}]
