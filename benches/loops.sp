@@ -105,17 +105,21 @@ iibias ibias_source ibias dc 20u pwl(0 0 100n 20u)
 
 * PHASES AND INPUT
 * Sources stand in for the clock generator with its timing at ss, as in the stage-1 testbenches: 2.4 ns
-* between phases, early phases falling 1.1 ns ahead, 200 ps edges, clocking from the end of the ramp.
-* The complements are referred to vdd so that they follow it. With the generator in place the clocked
+* between phases, early phases falling 1.1 ns ahead, 200 ps edges. Clocking starts with the ramp, as the
+* generator's does, so each phase is a 0 to 1 shape scaled by vdd. With the generator in place the clocked
 * run took twice as long, and the figures at tt moved by at most 0.4 degree and 0.6 dB.
-vph1 ph1_source 0 dc 0 pulse(0 {vdd} 105.5n 200p 200p 52.3n 100n)
-vph1b ph1b_source vdd dc 0 pulse(0 {-vdd} 105.5n 200p 200p 52.3n 100n)
-vph1e ph1e_source 0 dc 0 pulse(0 {vdd} 105.5n 200p 200p 51.2n 100n)
-vph1eb ph1eb_source vdd dc 0 pulse(0 {-vdd} 105.5n 200p 200p 51.2n 100n)
-vph2 ph2_source 0 dc 0 pulse(0 {vdd} 160.45n 200p 200p 42.35n 100n)
-vph2b ph2b_source vdd dc 0 pulse(0 {-vdd} 160.45n 200p 200p 42.35n 100n)
-vph2e ph2e_source 0 dc 0 pulse(0 {vdd} 160.45n 200p 200p 41.25n 100n)
-vph2eb ph2eb_source vdd dc 0 pulse(0 {-vdd} 160.45n 200p 200p 41.25n 100n)
+vph1_shape ph1_shape 0 dc 0 pulse(0 1 5.5n 200p 200p 52.3n 100n)
+vph1e_shape ph1e_shape 0 dc 0 pulse(0 1 5.5n 200p 200p 51.2n 100n)
+vph2_shape ph2_shape 0 dc 0 pulse(0 1 60.45n 200p 200p 42.35n 100n)
+vph2e_shape ph2e_shape 0 dc 0 pulse(0 1 60.45n 200p 200p 41.25n 100n)
+bph1 ph1_source 0 v = v(vdd) * v(ph1_shape)
+bph1b ph1b_source 0 v = v(vdd) * (1 - v(ph1_shape))
+bph1e ph1e_source 0 v = v(vdd) * v(ph1e_shape)
+bph1eb ph1eb_source 0 v = v(vdd) * (1 - v(ph1e_shape))
+bph2 ph2_source 0 v = v(vdd) * v(ph2_shape)
+bph2b ph2b_source 0 v = v(vdd) * (1 - v(ph2_shape))
+bph2e ph2e_source 0 v = v(vdd) * v(ph2e_shape)
+bph2eb ph2eb_source 0 v = v(vdd) * (1 - v(ph2e_shape))
 rph1 ph1_source ph1 50
 rph1b ph1b_source ph1b 50
 rph1e ph1e_source ph1e 50
@@ -301,11 +305,11 @@ save v(r8p) v(r8n) v(xs8.sump) v(xs8.sumn) v(xs8.cmfb) v(xs8.xota.ld) v(xs8.xota
 * CLOCKED RUN
 * The run only has to bring the common-mode loops to their steady state. A tolerance of 1e-3 cuts its
 * time by about a third and moves no figure by more than 0.03 degree at tt. Every stage is read at the
-* end of its amplification phase in the fifth cycle, the first being the ramp. Read in the fourth, the
-* odd stages' summing nodes were still 12 to 18 mV off, which moved pm3 by 0.3 degree and gain3 by 0.8 dB.
+* end of its amplification phase in the fifth clocked cycle, the first being the ramp. Read in the fourth, the odd
+* stages' summing nodes were still 12 to 18 mV off, which moved pm3 by 0.3 degree and gain3 by 0.8 dB, and
+* at ss_cold stage 8 had not yet come out of an invalid code (hi and lo both high).
 option reltol=1e-3
 tran 2n 500n
-meas tran vdd_run find v(vdd) at=498.5n
 let voc1_wave = (v(r1p)+v(r1n))/2
 let o1c1_wave = (v(xs1.xota.o1p)+v(xs1.xota.o1n))/2
 meas tran voc1_run find voc1_wave at=498.5n
@@ -397,7 +401,6 @@ alter vv_s8_lo dc = $&lo8_run
 alter vv_s8_cmfb dc = $&cmfb8_offset
 alter vv_s8_ld dc = $&ld8_offset
 setplot const
-let vdd_hold = tran1.vdd_run
 let voc1_ran = tran1.voc1_run
 let voc2_ran = tran1.voc2_run
 let voc3_ran = tran1.voc3_run
@@ -412,15 +415,10 @@ optran 0 1 1 0 10u 0
 define tian(tv, ti) (tv*ti - 1)/(tv + ti + 2)
 
 * ODD STAGES, PH2 HELD HIGH
-alter vph1 dc = 0
-alter vph1b dc = 0
-alter vph1e dc = 0
-alter vph1eb dc = 0
-let vdd_low = -vdd_hold
-alter vph2 dc = $&vdd_hold
-alter vph2b dc = $&vdd_low
-alter vph2e dc = $&vdd_hold
-alter vph2eb dc = $&vdd_low
+alter vph1_shape dc = 0
+alter vph1e_shape dc = 0
+alter vph2_shape dc = 1
+alter vph2e_shape dc = 1
 alter vsel_s1 dc = 1
 alter vsel_s3 dc = 1
 
@@ -503,14 +501,10 @@ alter vsel_s1 dc = 0
 alter vsel_s3 dc = 0
 
 * EVEN STAGES, PH1 HELD HIGH
-alter vph2 dc = 0
-alter vph2b dc = 0
-alter vph2e dc = 0
-alter vph2eb dc = 0
-alter vph1 dc = $&vdd_hold
-alter vph1b dc = $&vdd_low
-alter vph1e dc = $&vdd_hold
-alter vph1eb dc = $&vdd_low
+alter vph2_shape dc = 0
+alter vph2e_shape dc = 0
+alter vph1_shape dc = 1
+alter vph1e_shape dc = 1
 alter vsel_s2 dc = 1
 alter vsel_s8 dc = 1
 

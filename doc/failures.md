@@ -137,8 +137,14 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
 - **Clock generator in the clocked run.** With all seven stage-1 leaves extracted the loops testbench took about
   215 s at tt, 171 s of it in the clocked run, against a 3 minute share. A tighter step ceiling (5 ns) made the
   run slower, and reltol=2e-3 saved only a tenth. Phase sources with the generator's timing at ss, as in the
-  stage-1 testbenches, halved the clocked run (78 s) and moved the figures at tt by at most 0.4 degree and
-  0.6 dB.
+  stage-1 testbenches, halved the clocked run. Started after the ramp, they gave one clocked cycle fewer before
+  the reading, and at ss_cold stage 8 was still at an invalid code (hi and lo both high), so its held operating
+  point was 59 mV off the run. The phases now start with the ramp, scaled by vdd, and the figures at tt are within
+  0.1 degree and 0.1 dB of the generator's.
+- **Code of the held stage.** Each probed stage is held at the code that its run leaves, -1 at every corner. A
+  run whose phases started a cycle later left stage 8 at code 0 at ss_cold, and read pm 65.4 degrees there
+  against 73.3 at code -1. The limit is 60 degrees, but the design target of 70 is not met at code 0, and the
+  testbench does not cover that code (signoff/pending, loops_dac_code).
 
 ## Stage-1 testbenches
 
