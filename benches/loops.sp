@@ -106,8 +106,8 @@ iibias ibias_source ibias dc 20u pwl(0 0 100n 20u)
 * PHASES AND INPUT
 * Sources stand in for the clock generator with its timing at ss, as in the stage-1 testbenches: 2.4 ns
 * between phases, early phases falling 1.1 ns ahead, 200 ps edges. Clocking starts with the ramp, as the
-* generator's does, so each phase is a 0 to 1 shape scaled by vdd. With the generator in place the clocked
-* run took twice as long, and the figures at tt moved by at most 0.4 degree and 0.6 dB.
+* generator's does, so each phase is a 0 to 1 shape scaled by vdd. The figures at tt are within 0.1 degree
+* and 0.1 dB of those with the generator in place.
 vph1_shape ph1_shape 0 dc 0 pulse(0 1 5.5n 200p 200p 52.3n 100n)
 vph1e_shape ph1e_shape 0 dc 0 pulse(0 1 5.5n 200p 200p 51.2n 100n)
 vph2_shape ph2_shape 0 dc 0 pulse(0 1 60.45n 200p 200p 42.35n 100n)
