@@ -9,7 +9,7 @@ from bedra import spectrum
 
 PERIOD = 100e-9
 DUTY = 0.55
-PREROLL = 13  # start-up (5 cycles at ss_cold, 3 at tt) and latency (6), with 2 to spare
+PREROLL = 16  # start-up (5 cycles at ss_cold, 3 at tt) and latency (6), with 5 to spare
 POINTS = 32  # long records are the error model's
 CYCLES = 15
 TOTAL = PREROLL + POINTS

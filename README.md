@@ -90,11 +90,14 @@ make check    # pytest, then signoff run signoff/bedra.toml
 ```
 
 `make corners` runs the converter at every corner with the fixed-seed mismatch runs of stage 1 and the
-comparator, and prints the table. `make layout` draws the two drawn leaves of mdac1, the OTA transistors
-(mdac1_amp) and the Cs and Cf array (mdac1_array), then checks and extracts them with signoff/mdac1.toml. The
-testbenches simulate that extraction with the fingers of each transistor merged into one instance
-(layout/merge_fingers.py), because Magic writes every finger as a transistor and the stage-1 testbenches took
-twice as long. `make model` and `make sweep` are not built yet and stop with an error.
+comparator, and prints the table. `make layout` draws the seven leaves of mdac1 (the OTA transistors, the OTA's
+capacitors and resistors, the Cs and Cf array, the bootstrap, the signal switches, the output common-mode network
+and the DAC decode), then checks and extracts them with signoff/mdac1.toml. mdac1 itself is a netlist level above
+the leaves (cells/levels/mdac1.sp), and the wires between the leaves keep estimated loads there. The testbenches
+simulate the extractions with the fingers of each transistor merged into one instance (layout/merge_fingers.py),
+because Magic writes every finger as a transistor and the stage-1 testbenches took twice as long. `make picture`
+writes doc/mdac1_layout.png, the seven leaves at one scale. `make model` and `make sweep` are not built yet and
+stop with an error.
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45, Icarus
 Verilog, Magic, netgen, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. What
@@ -104,9 +107,9 @@ is not met yet, or not built yet, is listed in `signoff/pending`, which CI print
 
 | Folder | Contents |
 |---|---|
-| cells/ | one leaf block a file, hand-written SPICE (bias, clockgen, comparator, ladder, mdac1_amp, mdac1_array, mdac2, mdac3) |
+| cells/ | one leaf block a file, hand-written SPICE (bias, clockgen, comparator, ladder, the seven drawn leaves mdac1_*, mdac2, mdac3) |
 | cells/levels/ | the rest of mdac1, stages, flash, the stage-8 dummy load and the top level, included by the testbenches |
-| layout/ | Magic Tcl scripts of the drawn leaves, the drawing script and the finger merge |
+| layout/ | Magic Tcl scripts of the drawn leaves, the drawing script, the finger merge and the layout picture |
 | rtl/ | the correction logic |
 | benches/ | ngspice testbenches, the d_cosim wrapper and the logic testbench |
 | bedra/ | the converter testbench driver and the spectrum code |

@@ -89,8 +89,11 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
   network alone (cells/levels/dummy.sp), which removes 77 transistors and the OTA current.
 - **Step ceiling and pre-roll.** With all seven stage-1 leaves extracted the converter took about 22.7 minutes
   at tt with six runs sharing eight cores, against a 20 minute share. A 4 ns step ceiling gave the same 32 codes
-  in the same time, so the ceiling is not what sets the run time. The pre-roll is now 13 cycles, the
-  largest start-up (5 at ss_cold) and the latency (6) with 2 to spare.
+  in the same time, so the ceiling is not what sets the run time. A 13-cycle pre-roll, the largest start-up
+  (5 at ss_cold) and the latency (6) with 2 to spare, passed the testbench's own check, but at ss_cold the first
+  three codes of the record were 1.8 to 2.1 LSB off a fitted sine against under 1.4 for the rest, and ENOB read
+  8.46 bit. The start-up figure, taken from the common-mode bands, does not see that tail. The pre-roll stays at
+  16 cycles, and the converter stays over its share (signoff/pending, cpu_budget).
 
 ## Comparator, input-switch and clock testbenches
 
