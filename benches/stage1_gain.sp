@@ -67,10 +67,12 @@ rinn inn_source vinn 50
 * The comparators' regeneration and the phase edges took most of the Newton iterations, so the
 * relative and charge tolerances are loosened. A looser current tolerance (abstol=1e-9) stopped one
 * sample at tt with "timestep too small" on ibias. The residue's slow tail sets the largest step: a
-* 10 ns step read the gain error up to 0.02% high, 4 ns up to 0.023% and 3 ns up to 0.004%, while 2 ns
-* stayed within 0.0003% of 1 ns at tt and ss_cold with a sixth fewer iterations. At a 1 ns step the
-* loosened tolerances agreed within 0.001% with the configured ones at a 0.5 ns step.
-.options reltol=3e-4 chgtol=1e-12
+* 10 ns step read the gain error up to 0.02% high, 4 ns up to 0.023% and 3 ns up to 0.004%, and 2 ns
+* stayed within 0.0003% of 1 ns. With every stage-1 leaf extracted, chgtol=1e-12 stopped a sample on
+* ibias at either step (ss_cold sample 13 at 2 ns, tt sample 26 at 1 ns). At chgtol=1e-13 and 2 ns both
+* ran, with a fifth more iterations, and the worst ss_cold gain error of 13 samples moved by 0.004%
+* against 1 ns and chgtol=1e-12.
+.options reltol=3e-4 chgtol=1e-13
 
 .save v(vinp) v(vinn) v(r1p) v(r1n) v(ph1e) v(ph2e)
 

@@ -196,6 +196,11 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
   signoff/pending). The record is now 23 samples from cycle 9 (-85.2 dBc at tt), which also costs a tenth less
   run time.
 
+- **Charge tolerance with the leaves extracted.** With all seven stage-1 leaves extracted, stage1_gain at
+  chgtol=1e-12 stopped with "timestep too small" on ibias in one CI sample of 120 (ss_cold sample 13, at 202 ns,
+  with a 2 ns step) and in tt sample 26 with a 1 ns step. A rerun inside the deck is no remedy, because signoff
+  voids a run whose log holds the stop. chgtol=1e-13 with a 2 ns step ran both samples and 37 more.
+
 ## Stage-1 layout
 
 - **Full-width buses.** Metal4 buses running the whole 300 um row of the OTA coupled ph_s into inp (24.7 fF) and
