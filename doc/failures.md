@@ -198,7 +198,8 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
 
 - **Charge tolerance with the leaves extracted.** With all seven stage-1 leaves extracted, stage1_gain at
   chgtol=1e-12 stopped with "timestep too small" on ibias in one CI sample of 120 (ss_cold sample 13, at 202 ns,
-  with a 2 ns step) and in tt sample 26 with a 1 ns step. A rerun inside the deck is no remedy, because signoff
+  with a 2 ns step) and, in a hand run of 60 samples with a 1 ns step, in tt sample 26. A rerun inside the deck
+  is no remedy, because signoff
   voids a run whose log holds the stop. chgtol=1e-13 with a 2 ns step ran both samples and 37 more.
 
 ## Stage-1 layout
