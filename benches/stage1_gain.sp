@@ -54,12 +54,13 @@ cw_ph2e ph2e 0 120f
 cw_ph2eb ph2eb 0 120f
 
 * INPUT
-* The output common mode is within a few mV of its final value after four clocked cycles, so the
-* first pair is sampled in cycle 5. Inputs 0.1 V apart: middle (cycles 5, 6), top (7, 8), bottom (9, 10).
-vinp inp_source vcm pwl(0 0 480n 0 480.1n -0.025 580n -0.025 580.1n 0.025 680n 0.025 680.1n 0.25
-+ 780n 0.25 780.1n 0.3 880n 0.3 880.1n -0.3 980n -0.3 980.1n -0.25)
-vinn inn_source vcm pwl(0 0 480n 0 480.1n 0.025 580n 0.025 580.1n -0.025 680n -0.025 680.1n -0.25
-+ 780n -0.25 780.1n -0.3 880n -0.3 880.1n 0.3 980n 0.3 980.1n 0.25)
+* The output common mode is within a few mV of its final value after three clocked cycles, so the
+* first pair is sampled in cycle 4. Inputs 0.1 V apart: middle (cycles 4, 5), top (6, 7), bottom (8, 9).
+* A fourth settle-in cycle moved the middle region by 0.0034% at ss_cold.
+vinp inp_source vcm pwl(0 0 380n 0 380.1n -0.025 480n -0.025 480.1n 0.025 580n 0.025 580.1n 0.25
++ 680n 0.25 680.1n 0.3 780n 0.3 780.1n -0.3 880n -0.3 880.1n -0.25)
+vinn inn_source vcm pwl(0 0 380n 0 380.1n 0.025 480n 0.025 480.1n -0.025 580n -0.025 580.1n -0.25
++ 680n -0.25 680.1n -0.3 780n -0.3 780.1n 0.3 880n 0.3 880.1n 0.25)
 rinp inp_source vinp 50
 rinn inn_source vinn 50
 
@@ -77,7 +78,7 @@ rinn inn_source vinn 50
 .save v(vinp) v(vinn) v(r1p) v(r1n) v(ph1e) v(ph2e)
 
 .control
-tran 10n 1102.5n 0 2n
+tran 10n 1002.5n 0 2n
 rusage trantime tranpoints traniter
 let half = vecmax(v(ph1e)) / 2
 let input = v(vinp) - v(vinn)
@@ -88,59 +89,59 @@ let common = (v(r1p) + v(r1n)) / 2
 * Each input is read 0.5 ns before its stage-1 sampling edge and each residue 0.5 ns before stage 2
 * samples it. At the edge itself the comparators' kickback is already on both nodes, and a few ps of
 * edge timing moved the gain by up to 0.04%.
+meas tran sample4 when v(ph1e)=$&half fall=1 td=410n
 meas tran sample5 when v(ph1e)=$&half fall=1 td=510n
 meas tran sample6 when v(ph1e)=$&half fall=1 td=610n
 meas tran sample7 when v(ph1e)=$&half fall=1 td=710n
 meas tran sample8 when v(ph1e)=$&half fall=1 td=810n
 meas tran sample9 when v(ph1e)=$&half fall=1 td=910n
-meas tran sample10 when v(ph1e)=$&half fall=1 td=1010n
+meas tran hold3 when v(ph2e)=$&half fall=1 td=390n
 meas tran hold4 when v(ph2e)=$&half fall=1 td=490n
 meas tran hold5 when v(ph2e)=$&half fall=1 td=590n
 meas tran hold6 when v(ph2e)=$&half fall=1 td=690n
 meas tran hold7 when v(ph2e)=$&half fall=1 td=790n
 meas tran hold8 when v(ph2e)=$&half fall=1 td=890n
 meas tran hold9 when v(ph2e)=$&half fall=1 td=990n
-meas tran hold10 when v(ph2e)=$&half fall=1 td=1090n
+let read_in4 = sample4 - 0.5n
 let read_in5 = sample5 - 0.5n
 let read_in6 = sample6 - 0.5n
 let read_in7 = sample7 - 0.5n
 let read_in8 = sample8 - 0.5n
 let read_in9 = sample9 - 0.5n
-let read_in10 = sample10 - 0.5n
+let read_out3 = hold3 - 0.5n
 let read_out4 = hold4 - 0.5n
 let read_out5 = hold5 - 0.5n
 let read_out6 = hold6 - 0.5n
 let read_out7 = hold7 - 0.5n
 let read_out8 = hold8 - 0.5n
 let read_out9 = hold9 - 0.5n
-let read_out10 = hold10 - 0.5n
 
 * INPUTS AND RESIDUES
+meas tran in4 find input at=$&read_in4
 meas tran in5 find input at=$&read_in5
 meas tran in6 find input at=$&read_in6
 meas tran in7 find input at=$&read_in7
 meas tran in8 find input at=$&read_in8
 meas tran in9 find input at=$&read_in9
-meas tran in10 find input at=$&read_in10
+meas tran out4 find residue at=$&read_out4
 meas tran out5 find residue at=$&read_out5
 meas tran out6 find residue at=$&read_out6
 meas tran out7 find residue at=$&read_out7
 meas tran out8 find residue at=$&read_out8
 meas tran out9 find residue at=$&read_out9
-meas tran out10 find residue at=$&read_out10
+meas tran common3 find common at=$&read_out3
 meas tran common4 find common at=$&read_out4
-meas tran common5 find common at=$&read_out5
-meas tran common10 find common at=$&read_out10
+meas tran common9 find common at=$&read_out9
 
 * GAIN IN EACH REGION
-let gain_middle = (out6 - out5) / (in6 - in5)
-let gain_top = (out8 - out7) / (in8 - in7)
-let gain_bottom = (out10 - out9) / (in10 - in9)
+let gain_middle = (out5 - out4) / (in5 - in4)
+let gain_top = (out7 - out6) / (in7 - in6)
+let gain_bottom = (out9 - out8) / (in9 - in8)
 let gain_error_middle_pct = abs(gain_middle / 2 - 1) * 100
 let gain_error_top_pct = abs(gain_top / 2 - 1) * 100
 let gain_error_bottom_pct = abs(gain_bottom / 2 - 1) * 100
 let gain_error_pct = max(gain_error_middle_pct, max(gain_error_top_pct, gain_error_bottom_pct))
-print gain_middle gain_top gain_bottom common4 common5 common10
+print gain_middle gain_top gain_bottom common3 common4 common9
 print gain_error_middle_pct gain_error_top_pct gain_error_bottom_pct gain_error_pct
 .endc
 .end

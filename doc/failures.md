@@ -175,7 +175,10 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
 - **Newton iterations on the edges.** stage1_gain spent about 20,000 Newton iterations a sample, most of them on
   comparator regeneration and phase edges. Its own reltol=3e-4, chgtol=1e-12 and abstol=1e-9 bring that to 6,500
   to 7,000. Three settle-in cycles instead of four moved the middle region by 0.0034% at ss_cold, and converting
-  the top region first moved it by 0.0073%, so four cycles and the order stay.
+  the top region first moved it by 0.0073%, so four cycles and the order stayed at first. With every leaf
+  extracted and chgtol=1e-13 the whole run came to about 200 core-minutes, so stage1_gain now takes three
+  settle-in cycles, which cut its iterations by a tenth and moved the worst ss_cold gain error of 30 samples
+  from 0.148% to 0.158%.
 
 - **Loose current tolerance.** With abstol=1e-9 as well, one stage1_gain sample at tt stopped with "timestep
   too small" on ibias in CI. The testbench keeps the default abstol, which took that sample through with 7,261
@@ -199,8 +202,8 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
 - **Charge tolerance with the leaves extracted.** With all seven stage-1 leaves extracted, stage1_gain at
   chgtol=1e-12 stopped with "timestep too small" on ibias in one CI sample of 120 (ss_cold sample 13, at 202 ns,
   with a 2 ns step) and, in a hand run of 60 samples with a 1 ns step, in tt sample 26. A rerun inside the deck
-  is no remedy, because signoff
-  voids a run whose log holds the stop. chgtol=1e-13 with a 2 ns step ran both samples and 37 more.
+  is no remedy, because signoff voids a run whose log holds the stop. chgtol=1e-13 with a 2 ns step ran both
+  samples and 37 more.
 
 ## Stage-1 layout
 
