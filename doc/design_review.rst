@@ -130,9 +130,10 @@ clone. Each finding below failed or could fail in that run.
      - stage1_gain took about 170 s a sample, and the whole run over 500 core-minutes, far beyond a 2-core machine
        in 120 minutes.
      - blocker
-     - The whole run is budgeted at 200 core-minutes, and each bench is cut to its share and timed. stage1_gain
-       takes about 6,600 Newton iterations a sample at its own tolerances with a 1 ns largest step, and the
-       extracted OTA is simulated with its fingers merged.
+     - The whole run is budgeted at 200 core-minutes, and each bench is cut towards its share and timed.
+       stage1_gain takes about 7,600 Newton iterations a sample at its own tolerances with a 2 ns largest step and
+       three settle-in cycles, the extracted leaves are simulated with their fingers merged, the comparator search
+       is one paused transient, and loops takes its phases from sources.
      - the CI log's wall time and each bench's run time (README). See signoff/pending for any share not yet met.
    * - C4
      - The OTA output is not reset while sampling, so the settling step was 0.96 V at ss_cold, and a larger step

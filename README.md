@@ -28,25 +28,25 @@ vinp/vinn --> [stage 1] -> [stage 2] -> [stage 3] -> ... -> [stage 8] -> [flash]
 
 ## Results
 
-Every figure below is from the whole `signoff run` of `bash .ci/run` on a clean clone of main (commit 35e8e66), 8
+Every figure below is from the whole `signoff run` of `bash .ci/run` on a clean clone of main (commit 248d91d), 8
 cores, 27.4 minutes of wall time, simulated in ngspice 45 with the kit's models. The blocks are schematics, except
-that every testbench holding stage 1 simulates the C-only extraction of the two drawn leaves of mdac1, the OTA
-transistors (mdac1_amp, with each transistor's fingers merged) and the Cs and Cf array (mdac1_array). The rest of
-mdac1 keeps its estimated wire loads. The last three rows judge the drawn leaves alone (signoff/mdac1.toml, DRC
-and LVS clean).
+that every testbench holding stage 1 simulates the C-only extraction of the seven drawn leaves of mdac1 (the
+transistors with their fingers merged). The wires between the leaves keep estimated loads. The last three rows
+judge drawn leaves alone (signoff/mdac1.toml, where all seven are DRC and LVS clean).
 
 | Row | Limit | tt | ss | ss_cold | ff | Run |
 |---|---|---|---|---|---|---|
-| converter.enob | at least 8.0 bit | 9.76 | 10.04 | 9.28 | 10.00 | CI |
+| converter.enob | at least 8.0 bit | 9.80 | 9.92 | 9.31 | 9.78 | CI |
 | converter.startup_cycles | at most 20 | 3 | 4 | 5 | 4 | CI |
 | converter.power_mw | at most 5 mW (tt) | 1.65 |  |  |  | CI |
-| stage1_gain.gain_error_pct, worst of 30 samples | at most 0.3% | 0.125 | 0.152 | 0.136 | 0.114 | CI |
-| stage1_settling.settle_error_pct | at most 0.05% | 0.0033 | 0.0033 | 0.0076 | 0.0037 | CI |
-| comparator.offset_mv, sigma of 30 samples | at most 20 mV | 8.8 | 9.6 | 8.5 | 8.4 | CI |
-| comparator.offset_abs_mv, nominal | at most 10 mV | 0.66 | 0.41 | 0.16 | 1.34 | CI |
-| loops.pm1_deg / pm2_deg / pm3_deg | at least 60 deg | 79.7 / 80.8 / 73.6 | 79.8 / 81.4 / 74.1 | 86.1 / 86.6 / 73.2 | 78.8 / 80.0 / 71.6 | CI |
-| loops.cm_pm1_deg / cm_pm2_deg / cm_pm3_deg | at least 45 deg | 136 / 140 / 128 | 136 / 138 / 129 | 137 / 142 / 130 | 138 / 142 / 127 | CI |
-| input_switch.thd_dbc | at most -65 dBc | -80.3 | -83.1 | -72.4 | -90.6 | CI |
+| stage1_gain.gain_error_pct, worst of 30 samples | at most 0.3% | 0.118 | 0.148 | 0.158 | 0.127 | CI |
+| stage1_settling.settle_error_pct | at most 0.05% | 0.0022 | 0.0015 | 0.0072 | 0.0024 | CI |
+| stage1_settling.recovery_error_pct | at most 0.05% | 0.0020 | 0.0038 | 0.0130 | 0.0068 | CI |
+| comparator.offset_mv, sigma of 30 samples | at most 20 mV | 8.9 | 9.6 | 8.6 | 8.5 | CI |
+| comparator.offset_abs_mv, nominal | at most 10 mV | 0.66 | 0.03 | 0.03 | 1.66 | CI |
+| loops.pm1_deg / pm2_deg / pm3_deg | at least 60 deg | 79.7 / 80.8 / 73.6 | 79.7 / 81.4 / 74.1 | 85.6 / 86.7 / 73.3 | 79.0 / 79.9 / 71.7 | CI |
+| loops.cm_pm1_deg / cm_pm2_deg / cm_pm3_deg | at least 45 deg | 135 / 140 / 128 | 135 / 138 / 128 | 135 / 142 / 130 | 136 / 142 / 127 | CI |
+| input_switch.thd_dbc | at most -65 dBc | -85.1 | -81.1 | -77.5 | -92.6 | CI |
 | clockgen.nonoverlap_ns | at least 1.0 ns | 1.60 | 2.42 | 1.96 | 1.14 | CI |
 | clockgen.early_ns | at least 0.3 ns | 0.72 | 1.07 | 0.81 | 0.51 | CI |
 | logic.failures / unknown_outputs | 0 / 0 | 0 / 0 | | | | CI, Icarus |
@@ -56,9 +56,10 @@ and LVS clean).
 
 The converter converts a 32-point record at 15/32 of the clock after a 16-cycle pre-roll, with the correction
 logic in d_cosim, and every corner read a latency of 6 cycles. One LSB moves the SNDR of so short a record by
-about 1 dB. The loop figures of stage 3 are the worse of stages 3 and 8. The error model's rows, model agreement
-and the flow rows have no figure yet (see signoff/pending). doc/crossed_corners.md holds the hand runs at six
-crossed corners.
+about 1 dB. The loop figures of stage 3 are the worse of stages 3 and 8, each held at the DAC code its clocked run
+leaves (-1 at every corner). The error model's rows, model agreement and the flow rows have no figure yet (see
+signoff/pending). doc/crossed_corners.md holds the hand runs at six crossed corners, made on the schematic
+before any leaf was drawn.
 
 ## Run time
 
@@ -67,20 +68,20 @@ run measured the following, each run on one thread with eight sharing eight core
 
 | Testbench | Runs | Share each | Measured each | Core-minutes |
 |---|---|---|---|---|
-| converter | 4 corners | 20 min | 22.6 to 23.5 min | 91.9 |
-| stage1_gain | 30 samples at 4 corners | 20 s | 16 to 29 s (median 23.5) | 46.7 |
-| comparator | 30 samples and the nominal one at 4 corners | 7 s | 9 to 14 s (median 12.3) | 25.0 |
-| loops | 4 corners | 3 min | 3.3 to 4.2 min | 14.8 |
-| stage1_settling | 4 corners | 1 min | 64 to 73 s | 4.5 |
-| input_switch | 4 corners | 1 min | 51 to 59 s | 3.6 |
-| clockgen | 4 corners | 1 min | 11 to 12 s | 0.8 |
+| converter | 4 corners | 20 min | 23.8 to 24.1 min | 95.9 |
+| stage1_gain | 30 samples at 4 corners | 20 s | 17 to 33 s (median 26.3) | 52.2 |
+| comparator | 30 samples and the nominal one at 4 corners | 7 s | 5 to 9 s (median 7.1) | 14.5 |
+| loops | 4 corners | 3 min | 2.5 to 3.2 min | 11.3 |
+| stage1_settling | 4 corners | 1 min | 74 to 82 s | 5.3 |
+| input_switch | 4 corners | 1 min | 46 to 55 s | 3.3 |
+| clockgen | 4 corners | 1 min | 13 to 17 s | 0.9 |
 | logic | 1 | 1 min | under 1 s | 0.0 |
-| planted faults | 3 rows at 4 corners | | 157 s of wall time | about 5.5 |
-| mdac1 drawn leaves | DRC, LVS, extraction, 3 rows | 5 min | 50 s of wall time | about 1.5 |
+| planted faults | 3 rows at 4 corners | | 154 s of wall time | 5.0 |
+| mdac1 drawn leaves | DRC, LVS, extraction, 3 rows, 1 fault | 5 min | 63 s of wall time | about 3 |
 
-The total is about 194 core-minutes, inside the budget by a few percent. The run before it, on fe309bc with one
-more hand simulation sharing the machine, took 212. The converter, stage1_gain, comparator and loops each run over
-their own share, which signoff/pending lists.
+The total is about 192 core-minutes, inside the budget by 4%. The run before it, on 4f0d61e with four settle-in
+cycles in stage1_gain, took about 201. The converter, stage1_gain and stage1_settling run over their own shares,
+and one loops corner over its, which signoff/pending lists.
 
 ## Use
 
