@@ -79,9 +79,7 @@ let low = vector(3) * 0 + 0.086
 let high = vector(3) * 0 + 0.214
 let middle = (low + high) / 2
 
-alter vsetp dc = 0.6
-alter vsetn dc = 0.5
-stop when time > 105n
+stop when time > 110.2n
 tran 50p 3306n 0 5n
 let decision = 0
 while decision < 26

@@ -305,9 +305,9 @@ save v(r8p) v(r8n) v(xs8.sump) v(xs8.sumn) v(xs8.cmfb) v(xs8.xota.ld) v(xs8.xota
 * CLOCKED RUN
 * The run only has to bring the common-mode loops to their steady state. A tolerance of 1e-3 cuts its
 * time by about a third and moves no figure by more than 0.03 degree at tt. Every stage is read at the
-* end of its amplification phase in the fifth clocked cycle, the first being the ramp. Read in the fourth, the odd
-* stages' summing nodes were still 12 to 18 mV off, which moved pm3 by 0.3 degree and gain3 by 0.8 dB, and
-* at ss_cold stage 8 had not yet come out of an invalid code (hi and lo both high).
+* end of its amplification phase in the fifth clocked cycle, the first being the ramp. Read in the
+* fourth, the odd stages' summing nodes were still 12 to 18 mV off, which moved pm3 by 0.3 degree and
+* gain3 by 0.8 dB, and at ss_cold stage 8 had not yet come out of an invalid code (hi and lo both high).
 option reltol=1e-3
 tran 2n 500n
 let voc1_wave = (v(r1p)+v(r1n))/2

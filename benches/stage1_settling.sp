@@ -91,7 +91,7 @@ vinn inn_source vcm pwl(0 0 404n 0 404.1n -0.36 504n -0.36 504.1n 0 604n 0 604.1
 rinp inp_source vinp 50
 rinn inn_source vinn 50
 
-.save v(r1p) v(r1n) v(ph2) v(xs1.hi_ready) v(xs1.lo_ready)
+.save v(r1p) v(r1n) v(ph2) v(ph2e) v(xs1.hi_ready) v(xs1.lo_ready)
 
 * The 10 ns default step read settle_error_pct up to 1.8 times low, and stopped the ramp at ss, 1.32 V
 * and -20 C. A 2 ns step read it 2% low at tt and 5% low at ss_cold against 1 ns, at a fifth less time.
@@ -116,11 +116,13 @@ meas tran residue_low min residue from=$&settled_from to=$&window_end
 
 * OVER-RANGE RECOVERY
 * The mid-scale residue of cycle 5, after the over-range sample, against that of cycle 3, after a
-* mid-scale sample, each read where a normal amplification phase ends.
-meas tran reference_start when v(ph2)=$&half rise=1 td=350n
+* mid-scale sample, each read 0.5 ns before stage 2 samples it, as in stage1_gain. Read after that
+* edge, each carried the kick of stage 2's top-plate switches, up to 0.04 mV within 0.1 ns.
 meas tran recovery_start when v(ph2)=$&half rise=1 td=550n
-let reference_at = reference_start + 42n
-let recovery_at = recovery_start + 42n
+meas tran reference_edge when v(ph2e)=$&half fall=1 td=350n
+meas tran recovery_edge when v(ph2e)=$&half fall=1 td=550n
+let reference_at = reference_edge - 0.5n
+let recovery_at = recovery_edge - 0.5n
 meas tran reference_residue find residue at=$&reference_at
 meas tran recovery_initial find residue at=$&recovery_start
 meas tran recovery_residue find residue at=$&recovery_at

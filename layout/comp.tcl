@@ -1,6 +1,4 @@
 units microns
-# load would read back the .mag of an earlier run, and its paint would stay under the new drawing.
-file delete -force mdac1_comp.mag
 load mdac1_comp -force
 snap internal
 box values 0 0 0 0

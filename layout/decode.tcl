@@ -1,12 +1,6 @@
 units microns
 load mdac1_decode -force
 snap internal
-
-# A rerun finds the last drawing in the output folder, and the select row would be turned over with it.
-box values -1000um -1000um 1000um 1000um
-select area
-delete
-select clear
 box values 0 0 0 0
 
 source [file join [file dirname [info script]] paint.tcl]

@@ -192,8 +192,10 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
 - **Recovery read across an input step.** stage1_settling read the over-range recovery as the spread of the
   residue over a 340 ns window, and that window took in the input step to the next level at 935 ns, which couples
   a 5 mV glitch through the open input switches. It read 0.83% at tt. The deck now compares the mid-scale residue
-  after the over-range sample with the one after a mid-scale sample (0.0019% at tt, 0.012% at ss_cold), and each
-  input level is set just after an amplification phase ends.
+  after the over-range sample with the one after a mid-scale sample, and each input level is set just after an
+  amplification phase ends. Read at the end of the phase, after stage 2's early phase had fallen, both residues
+  carried the kick of stage 2's top-plate switches (0.04 mV within 0.1 ns), and the figure read 0.0130% at
+  ss_cold. Read 0.5 ns before that edge, as stage1_gain reads, it is 0.0010% at tt and 0.0096% at ss_cold.
 - **Record start in the tracking test.** input_switch read -80.0 dBc at tt on 31 samples from cycle 5 and -88.6 dBc
   on the same record from cycle 9, because the bias was still settling (the drift of vcmi, listed in
   signoff/pending). The record is now 23 samples from cycle 9 (-85.2 dBc at tt), which also costs a tenth less
@@ -232,7 +234,7 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
 - **Stale cell view.** Redrawing into a folder that still held the previous .mag merged the old paint with the
   new, because Magic's `load -force` reads the file back, and every net of mdac1_cmfb was shorted. Extraction of
   that short then hung in ext2spice for over 10 minutes instead of failing. layout/draw.sh deletes the .mag
-  before each drawing.
+  before each drawing, so the leaf scripts no longer guard against it each on its own.
 - **Well spacing.** The vbp well of xs2nc sat 1.68 um from the vdd well of xs2nbp, and NW.b1 needs 1.8 um. The
   quiet-node procedure of layout/cmfb.tcl leaves 2.0 um after its last column.
 - **Clock beside the quiet nodes.** With the rows of layout/row.tcl alone, the gate riser of each common-mode
