@@ -104,7 +104,9 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
   and tap settling were repeated in each of the twelve runs. The search is now one transient that pauses after
   each decision, and alter sets the next level, at reltol=1e-4 and vntol=1e-5 (nine ss_cold and five ff runs gave
   the same trip points as at 3e-5 and 1e-6). About 6 s a sample. Each vcm decision now follows the cm decision
-  before it rather than a fresh ramp, which moved the ss_cold trip points by +0.1 to +1.3 mV.
+  before it rather than a fresh ramp, which moved the ss_cold trip points by +0.1 to +1.3 mV. Its first version
+  held the inputs 100 mV apart through the ramp and set the first level while the latch was still held, against
+  its own comment. The inputs now sit at the common mode until the latch falls at 110 ns.
 - **A voided run is no catch.** The deck first voided a run whose search was pinned at its bound, with an
   Error line. signoff counts a voided run as a run that could not be made, not as a failed figure, so the planted
   swapped input pair was not caught. A pinned run now prints the bound's distance from Vref/4 as offset_abs_mv,
