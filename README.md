@@ -28,8 +28,8 @@ vinp/vinn --> [stage 1] -> [stage 2] -> [stage 3] -> ... -> [stage 8] -> [flash]
 
 ## Results
 
-Every figure below is from the whole `signoff run` of `bash .ci/run` on a clean clone of main (commit 248d91d), 8
-cores, 27.4 minutes of wall time, simulated in ngspice 45 with the kit's models. The blocks are schematics, except
+Every figure below is from the whole `signoff run` of `bash .ci/run` on a clean clone of main (commit c42d714), 8
+cores, 32.0 minutes of wall time, simulated in ngspice 45 with the kit's models. The blocks are schematics, except
 that every testbench holding stage 1 simulates the C-only extraction of the seven drawn leaves of mdac1 (the
 transistors with their fingers merged). The wires between the leaves keep estimated loads. The last three rows
 judge drawn leaves alone (signoff/mdac1.toml, where all seven are DRC and LVS clean).
@@ -41,9 +41,9 @@ judge drawn leaves alone (signoff/mdac1.toml, where all seven are DRC and LVS cl
 | converter.power_mw | at most 5 mW (tt) | 1.65 |  |  |  | CI |
 | stage1_gain.gain_error_pct, worst of 30 samples | at most 0.3% | 0.118 | 0.148 | 0.158 | 0.127 | CI |
 | stage1_settling.settle_error_pct | at most 0.05% | 0.0022 | 0.0015 | 0.0072 | 0.0024 | CI |
-| stage1_settling.recovery_error_pct | at most 0.05% | 0.0020 | 0.0038 | 0.0130 | 0.0068 | CI |
-| comparator.offset_mv, sigma of 30 samples | at most 20 mV | 8.9 | 9.6 | 8.6 | 8.5 | CI |
-| comparator.offset_abs_mv, nominal | at most 10 mV | 0.66 | 0.03 | 0.03 | 1.66 | CI |
+| stage1_settling.recovery_error_pct | at most 0.05% | 0.0010 | 0.0037 | 0.0096 | 0.0025 | CI |
+| comparator.offset_mv, sigma of 30 samples | at most 20 mV | 8.9 | 9.7 | 8.6 | 8.5 | CI |
+| comparator.offset_abs_mv, nominal | at most 10 mV | 0.66 | 0.34 | 0.03 | 1.66 | CI |
 | loops.pm1_deg / pm2_deg / pm3_deg | at least 60 deg | 79.7 / 80.8 / 73.6 | 79.7 / 81.4 / 74.1 | 85.6 / 86.7 / 73.3 | 79.0 / 79.9 / 71.7 | CI |
 | loops.cm_pm1_deg / cm_pm2_deg / cm_pm3_deg | at least 45 deg | 135 / 140 / 128 | 135 / 138 / 128 | 135 / 142 / 130 | 136 / 142 / 127 | CI |
 | input_switch.thd_dbc | at most -65 dBc | -85.1 | -81.1 | -77.5 | -92.6 | CI |
@@ -64,24 +64,26 @@ before any leaf was drawn.
 ## Run time
 
 The plan budgets the whole run at 200 core-minutes, so that it fits 120 minutes on a 2-core machine. The same CI
-run measured the following, each run on one thread with eight sharing eight cores.
+run measured the following, each run on one thread with eight sharing eight cores. The run before it, on 248d91d
+with the same testbenches but for the comparator's start and the recovery reading, is given beside it.
 
-| Testbench | Runs | Share each | Measured each | Core-minutes |
-|---|---|---|---|---|
-| converter | 4 corners | 20 min | 23.8 to 24.1 min | 95.9 |
-| stage1_gain | 30 samples at 4 corners | 20 s | 17 to 33 s (median 26.3) | 52.2 |
-| comparator | 30 samples and the nominal one at 4 corners | 7 s | 5 to 9 s (median 7.1) | 14.5 |
-| loops | 4 corners | 3 min | 2.5 to 3.2 min | 11.3 |
-| stage1_settling | 4 corners | 1 min | 74 to 82 s | 5.3 |
-| input_switch | 4 corners | 1 min | 46 to 55 s | 3.3 |
-| clockgen | 4 corners | 1 min | 13 to 17 s | 0.9 |
-| logic | 1 | 1 min | under 1 s | 0.0 |
-| planted faults | 3 rows at 4 corners | | 154 s of wall time | 5.0 |
-| mdac1 drawn leaves | DRC, LVS, extraction, 3 rows, 1 fault | 5 min | 63 s of wall time | about 3 |
+| Testbench | Runs | Share each | Measured each | Core-minutes | On 248d91d |
+|---|---|---|---|---|---|
+| converter | 4 corners | 20 min | 27.1 to 28.4 min | 111.3 | 95.9 |
+| stage1_gain | 30 samples at 4 corners | 20 s | 25 to 35 s (median 29.4) | 58.9 | 52.2 |
+| comparator | 30 samples and the nominal one at 4 corners | 7 s | 7 to 13 s (median 8.7) | 18.4 | 14.5 |
+| loops | 4 corners | 3 min | 3.2 to 4.0 min | 14.3 | 11.3 |
+| stage1_settling | 4 corners | 1 min | 79 to 85 s | 5.5 | 5.3 |
+| input_switch | 4 corners | 1 min | 60 to 75 s | 4.7 | 3.3 |
+| clockgen | 4 corners | 1 min | 18 to 20 s | 1.2 | 0.9 |
+| logic | 1 | 1 min | under 1 s | 0.0 | 0.0 |
+| planted faults | 3 rows at 4 corners | | 5.6 core-minutes | 5.6 | 5.0 |
+| mdac1 drawn leaves | DRC, LVS, extraction, 3 rows, 1 fault | 5 min | 71 s of wall time | about 3 | about 3 |
 
-The total is about 192 core-minutes, inside the budget by 4%. The run before it, on 4f0d61e with four settle-in
-cycles in stage1_gain, took about 201. The converter, stage1_gain and stage1_settling run over their own shares,
-and one loops corner over its, which signoff/pending lists.
+The total is about 223 core-minutes on c42d714 and about 192 on 248d91d. Every testbench ran slower in the later
+run, the unchanged clock generator by a third, so the machine itself was slower then, and the budget is met or
+missed by the machine's speed on the day. The converter, stage1_gain, the comparator, loops and stage1_settling run
+over their own shares, which signoff/pending lists.
 
 ## Use
 
