@@ -7,7 +7,7 @@ RUNS := build/signoff/bedra.sim.converter/spec/converter
 
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: rtl typ corners crossed check test draw layout picture model sweep clean
+.PHONY: rtl typ corners crossed check test draw layout picture model sweep flow clean
 
 # CORRECTION LOGIC
 rtl: build/rtl/bedra_correction.vvp
@@ -64,9 +64,22 @@ check: rtl test draw
 	$(SIGNOFF) run signoff/mdac1.toml
 	$(SIGNOFF) run $(CONFIG)
 
-# NOT BUILT YET
-model sweep:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+# ERROR MODEL
+# The model testbench simulates the blocks at the corner and runs 40 cases; MC cases are run again here for the plot.
+CORNER := tt
+MC := 40
+MODEL_RUN = build/model/$(CORNER)/spec/model/$(CORNER)
+
+model: draw
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+	$(PYTHON) -m bedra.model $(MODEL_RUN)/model_params.json --cases $(MC) --plot build/model/dnl_inl_$(CORNER).png
+	@echo "DNL and INL of the worst case: build/model/dnl_inl_$(CORNER).png"
+
+# doc/sweep.md is generated here.
+sweep: draw
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNERS) --out build/sweep
+	$(PYTHON) -m bedra.sweep build/sweep > build/sweep.md
+	mv build/sweep.md doc/sweep.md
 
 clean:
 	rm -rf build

@@ -30,6 +30,7 @@ REFERENCES = {"refp": 0.85, "refn": 0.25, "vcm": 0.55}
 VREF = REFERENCES["refp"] - REFERENCES["refn"]
 FULL_SCALE_CODES = spectrum.FULL_SCALE_CODES
 SUPPLIES = ["vdd", *REFERENCES, "ibias"]
+MODEL_CORNER = "tt"  # where the error model is set against the transistors, on the same tone
 
 
 class BenchError(RuntimeError):
@@ -171,6 +172,24 @@ def latency(time, waves, every):
     return best, remainders[best]
 
 
+# ERROR MODEL
+
+def compare_model(folder, root, vdd, enob, cycles):
+    """The error model at this corner, from its own block simulations, on the samples that the record's codes
+    stand for. Noise is off because ngspice's devices are silent in transient, and there is no mismatch draw."""
+    from bedra import blocks, model
+
+    work = folder / "model"
+    work.mkdir(exist_ok=True)
+    values = blocks.parameters(work, root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                               os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_TEMP"]), vdd)
+    blocks.write(work / "model_params.json", values)
+    times = (np.arange(PREROLL, TOTAL) - cycles) * PERIOD + DUTY * PERIOD
+    enob_model = model.converter_enob(model.check_params(values), times)
+    print(f"enob_model = {enob_model:.4f}")
+    print(f"enob_gap = {abs(enob_model - enob):.4f}")
+
+
 # MAIN
 
 def main():
@@ -225,6 +244,8 @@ def main():
     for name, milliwatts in powers.items():
         print(f"power_{name}_mw = {milliwatts:.4f}")
     print(f"power_mw = {sum(powers.values()):.4f}")
+    if os.environ["SIGNOFF_CORNER"] == MODEL_CORNER:
+        compare_model(folder, root, vdd, spectrum.enob(sndr), cycles)
     if settled + cycles > PREROLL:
         raise BenchError(f"start-up ({settled} cycles) and latency ({cycles}) exceed the {PREROLL}-cycle pre-roll, so the record holds unsettled codes")
 
@@ -232,6 +253,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, spectrum.RecordError, KeyError) as error:
+    except (BenchError, spectrum.RecordError, KeyError, RuntimeError, ValueError) as error:
         print(f"converter: {error}", file=sys.stderr)
         sys.exit(1)
