@@ -7,7 +7,7 @@ RUNS := build/signoff/bedra.sim.converter/spec/converter
 
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: rtl typ corners crossed check test draw layout picture model sweep flow clean
+.PHONY: rtl typ corners crossed check test draw layout picture model sweep flow plots clean
 
 # CORRECTION LOGIC
 rtl: build/rtl/bedra_correction.vvp
@@ -63,6 +63,18 @@ test:
 check: rtl test draw
 	$(SIGNOFF) run signoff/mdac1.toml
 	$(SIGNOFF) run $(CONFIG)
+
+# CORRECTION LOGIC FLOW
+flow:
+	bash flow/run.sh
+
+# DATASHEET PLOTS
+# The converter run takes about 25 to 30 minutes of one core.
+plots: rtl draw
+	$(SIGNOFF) sim $(CONFIG) converter --corner tt --out build/plots/converter
+	$(SIGNOFF) sim $(CONFIG) stage1_settling --corner tt --out build/plots/settling
+	$(PYTHON) doc/plots.py spectrum build/plots/converter/spec/converter/tt/codes.txt doc/spectrum_tt.png
+	$(PYTHON) doc/plots.py settling build/plots/settling doc/settling_tt.png
 
 # ERROR MODEL
 # The model testbench simulates the blocks at the corner and runs 40 cases; MC cases are run again here for the plot.
