@@ -75,6 +75,8 @@ plots: rtl draw
 	$(SIGNOFF) sim $(CONFIG) stage1_settling --corner tt --out build/plots/settling
 	$(PYTHON) doc/plots.py spectrum build/plots/converter/spec/converter/tt/codes.txt doc/spectrum_tt.png
 	$(PYTHON) doc/plots.py settling build/plots/settling doc/settling_tt.png
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/plots/model
+	$(PYTHON) -m bedra.model build/plots/model/spec/model/tt/model_params.json --plot doc/model_dnl_inl.png
 
 # ERROR MODEL
 # The model testbench simulates the blocks at the corner and runs 40 cases; MC cases are run again here for the plot.

@@ -19,7 +19,8 @@ HELD_SAMPLES = 23
 INPUT_CYCLES = 11
 POLYNOMIAL_ORDER = 5
 FAULTS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|transient op finished|"
-                    r"no such vector|unable to open|undefined parameter|measure .* failed")
+                    r"no such vector|is not available or has zero length|could not find include file|unable to open|"
+                    r"undefined parameter|measure .* failed")
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
@@ -200,6 +201,8 @@ end
 def fit_input_network(held):
     """Memoryless polynomial through the held samples of the 11/23 tone, in the input normalised to its peak."""
     held = np.asarray(held, dtype=float)
+    if held.shape != (HELD_SAMPLES,) or not np.all(np.isfinite(held)):
+        raise SimulationError(f"expected {HELD_SAMPLES} finite held samples, got an array of shape {held.shape}")
     phase = 2 * np.pi * INPUT_CYCLES * np.arange(len(held)) / len(held)
     cosine, sine = 2 * np.mean(held * np.cos(phase)), 2 * np.mean(held * np.sin(phase))
     amplitude = math.hypot(cosine, sine)

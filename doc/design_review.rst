@@ -35,8 +35,8 @@ finding here. A finding marked "not yet covered" names the work that will cover 
        stage 3 misses its 0.2% settling share, a 0.5 LSB DNL step at ss.
      - major
      - Each cell gets its own GBW floor with its real load; 400, 200 and 100 uA.
-     - loops prints each stage's unity-gain frequency at every corner. The DNL part is not yet covered: the model's
-       dnl_cases row comes with the error model.
+     - loops prints each stage's unity-gain frequency at every corner. The model testbench takes each cell's gain
+       and settling from its own stage-gain run and holds DNL in the dnl row at every corner.
    * - R4
      - Stage 8 drives only the flash (0.16 pF against 0.4 pF), crosses over 2.5 times higher and loses 15 to 20
        degrees, and the loops deck measured one mdac3 only.
@@ -54,8 +54,8 @@ finding here. A finding marked "not yet covered" names the work that will cover 
        50 mV tolerance the shift is 75 to 99 mV at ss_cold, and stage 2 over-ranges.
      - major
      - Input common mode vcm +/- 20 mV from the macro's vcm; 40 mV of shift in the redundancy budget.
-     - comparator prints the trip error at vcm - 20 mV and vcm + 20 mV at every corner. The make sweep run at ss_cold
-       with the input common mode 20 mV low is not built yet.
+     - comparator prints the trip error at vcm - 20 mV and vcm + 20 mV at every corner. make sweep runs the error
+       model at ss_cold with the comparators' input common mode 20 mV low (doc/sweep.md).
    * - R7
      - The record started at cycle 16, so a converter that passes startup (20 cycles) could put unsettled codes into
        the record.
@@ -75,8 +75,8 @@ finding here. A finding marked "not yet covered" names the work that will cover 
      - Noise and power budgets understated (later stages, stage-1 OTA; ladder, ibias and logic left out).
      - minor
      - Stage-by-stage noise budget; power counts vdd, the reference sources and ibias.
-     - The converter prints each power share at every corner. Noise per stage is not yet covered: it comes with the
-       error model.
+     - The converter prints each power share at every corner. The model testbench prints the input-referred noise
+       of each stage at every corner, an estimate from .noise of each OTA and from 2kT/C.
    * - S1
      - stage1_gain measured the gain only in the middle region. At ss_cold a full-scale residue puts one output at
        0.85 V with 0.23 V left for two PMOS devices; 56 dB of OTA gain there gives 0.40% of gain error, which the
@@ -84,7 +84,8 @@ finding here. A finding marked "not yet covered" names the work that will cover 
      - major
      - stage1_gain also converts two inputs 0.1 V apart near +Vref and near -Vref and prints the worst of the three
        regions as gain_error_pct. The model's gain against output voltage comes with the error model.
-     - stage1_gain, 30 mismatch samples at every corner. The model part is not yet covered.
+     - stage1_gain, 30 mismatch samples at every corner. The model testbench runs stage1_gain's testbench at its
+       corner and takes the gain of all three regions as a gain error quadratic in the output.
    * - S2
      - The plan accepted tracking distortion of the input switch just under -55 dBc at ss_cold. With the 60.8 dB
        SNR that gives about 54 dB SNDR, under the 56 dB limit, and neither the model's terms nor the 8.0-bit
@@ -92,7 +93,8 @@ finding here. A finding marked "not yet covered" names the work that will cover 
      - major
      - The switch budget is -65 dBc at every corner, judged by its own row. The model's sndr_db will take the
        distortion simulated at its corner.
-     - input_switch (row input_switch_thd) at every corner. The model part is not yet covered.
+     - input_switch (row input_switch_thd) at every corner. The model testbench runs the same testbench at its
+       corner and applies a polynomial fitted to its held samples, so sndr_model carries the distortion.
 
 Review of the first cut
 -----------------------
@@ -167,4 +169,5 @@ clone. Each finding below failed or could fail in that run.
      - minor
      - The documents describe what is built. The datasheet gives both departures with the figures that forced
        them.
-     - README. The datasheet is not written yet (signoff/pending).
+     - README and doc/datasheet.md, which gives the single-stage gain at the swing ends (38 dB at ss_cold, hand
+       run of benches/datasheet/single_stage_gain.sp) and the transmission-gate figure of -43.7 dBc.

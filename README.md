@@ -12,9 +12,10 @@ while sampling, then an NMOS common-source stage with RC Miller compensation and
 feedback. The stage-1 sampling switch is a bootstrapped NMOS; stages 2 to 8 use transmission gates. Both depart
 from the folded-cascode OTA and the transmission-gate stage-1 switch that the specification names. With
 transmission gates in place of the bootstrapped switches, the input_switch testbench read -43.7 dBc at ss_cold
-against the -65 dBc row (hand run of the testbench, schematic, with the earlier 4 um top-plate switches). The OTA choice rests on the gain that a single
-cascode stage keeps at the ends of the swing at ss_cold and 1.08 V. That comparison has not been simulated yet
-and is listed in signoff/pending with the datasheet.
+against the -65 dBc row (hand run of the testbench, schematic, with the earlier 4 um top-plate switches). The OTA
+choice rests on the gain that a single cascode stage keeps at the ends of the swing: a folded cascode with the
+built OTA's lengths keeps 38 dB there at ss_cold and 1.08 V, against the 70 dB that the gain error needs (hand run
+of benches/datasheet/single_stage_gain.sp on the schematic devices, doc/datasheet.md).
 
 ```
               refp refn vcm                   ibias        clk
@@ -99,8 +100,13 @@ and the DAC decode), then checks and extracts them with signoff/mdac1.toml. mdac
 the leaves (cells/levels/mdac1.sp), and the wires between the leaves keep estimated loads there. The testbenches
 simulate the extractions with the fingers of each transistor merged into one instance (layout/merge_fingers.py),
 because Magic writes every finger as a transistor and the stage-1 testbenches took twice as long. `make picture`
-writes doc/mdac1_layout.png, the seven leaves at one scale. `make model` and `make sweep` are not built yet and
-stop with an error.
+writes doc/mdac1_layout.png, the seven leaves at one scale.
+
+`make model CORNER=ss MC=40` runs the error model's block simulations at one corner, prints SNDR, DNL, INL and
+the noise of each stage for MC mismatch cases, and writes the DNL and INL plot of the worst case to build/model/.
+`make sweep` runs the model at every corner, and at ss_cold with the comparators' input common mode 20 mV low,
+with long code-density runs and spectra, and writes doc/sweep.md. `make flow` takes the correction logic through
+the PDK's stock OpenROAD flow, and `make plots` redraws the datasheet's plots.
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45, Icarus
 Verilog, Magic, netgen, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. What
@@ -115,7 +121,8 @@ is not met yet, or not built yet, is listed in `signoff/pending`, which CI print
 | layout/ | Magic Tcl scripts of the drawn leaves, the drawing script, the finger merge and the layout picture |
 | rtl/ | the correction logic |
 | benches/ | ngspice testbenches, the d_cosim wrapper and the logic testbench |
-| bedra/ | the converter testbench driver and the spectrum code |
+| bedra/ | the converter testbench driver, the error model, its block simulations and the measurement code |
+| flow/ | the correction logic's OpenROAD flow script, configuration and constraints |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, failure notes, layout plots |
+| doc/ | datasheet, error model note, design review, failure notes, sweep results, plots and their generator |
 | tests/ | pytest tests of the measurement code, planted faults |

@@ -247,3 +247,24 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
   ended with `sys.exit` on failure, which KLayout's batch mode turns into exit status 0, so it raises instead.
 - **A procedure named switch.** A layout procedure named `switch` would replace Tcl's own `switch` command, which
   the kit's generators use. The wide-device procedure of layout/switch.tcl is named `wide`.
+
+## Error model and its testbench
+
+- **Noise testbench with an ideal common-mode loop.** The first .noise testbench drove cmfb from an ideal loop on
+  the output common mode. Over the noise band that loop acted too, and mdac2's closed-loop gain read 1.93 with 8 MHz
+  of bandwidth, where the open-loop gain was 75 dB at a 120 MHz crossover, so its noise spectrum was wrong.
+  cmfb now reaches the loop through 1 GH and sits on 1 nF, as on a source: the gain reads 1.9991 and mdac2's
+  output noise is √2 times mdac1's, as the halved current and capacitors give. Without a clamp on the loop's output
+  the operating point then ended at a rail (output common mode 1.18 V), so the loop is clamped to the supplies.
+- **Integrated noise read as a power.** ngspice's onoise_total is already an rms voltage. Its square root gave
+  17.9 mV for mdac1; the testbench now takes it as it is (321 uV at tt).
+- **Settling tail inside the overshoot.** Three residue readings 8, 13 and 18 ns into amplification gave no single
+  pole, because the later two lie on either side of the settled value (0.4022 and 0.4019 V against 0.4011 V), and
+  the logarithm failed. The time constant now comes from the errors 4 and 8 ns in, against the residue at the end
+  of the phase.
+- **Planted array fault with a floating plate.** A first fault that left out the via4 cuts of one Cs unit left its
+  bottom plate on a node of its own, so the operating point of the stage-gain run converged only by the transient
+  fallback and the model testbench gave no figure. The fault is now a Cs unit typed as Cf in the placement pattern,
+  which moves the figure itself (stage-1 gain 1.775, dnl_cases 0 of 40).
+- **Ramp too short for a gain loss.** With 16 LSB of over-range the model's static ramp never reached code 0 when
+  stage 1's gain was 11% low, and the measure stopped. The ramp now reaches 128 LSB past each end.

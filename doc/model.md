@@ -47,7 +47,7 @@ Keys beyond these are allowed and ignored. A missing file, a missing key, a wron
 
 ## Measurements
 
-Static DNL and INL (bedra/linearity.py) come from a slow ramp with 64 points per LSB, each half a step off the ideal transitions, reaching 16 LSB beyond both ends of the full scale, with noise off. The hits of each code give the transition levels. DNL is each code's width over the mean width of codes 1 to 1022, less one. INL is end-point: each transition's distance from the line through transitions 1 and 1023, in the same LSB, positive when the transition lies above the line. A missing code is one of codes 1 to 1022 with no hit. Codes 0 and 1023 are the end bins and are never counted. The ramp resolves each transition to 1/64 LSB.
+Static DNL and INL (bedra/linearity.py) come from a slow ramp with 64 points per LSB, each half a step off the ideal transitions, reaching 128 LSB beyond both ends of the full scale, so that a stage-1 gain 20% low still reaches both end codes, with noise off. The hits of each code give the transition levels. DNL is each code's width over the mean width of codes 1 to 1022, less one. INL is end-point: each transition's distance from the line through transitions 1 and 1023, in the same LSB, positive when the transition lies above the line. A missing code is one of codes 1 to 1022 with no hit. Codes 0 and 1023 are the end bins and are never counted. The ramp resolves each transition to 1/64 LSB.
 
 The code-density method takes a sine that over-ranges both ends and finds transition k at -cos(pi H/N), where H is the count of samples below code k and N the total, before the same DNL and INL. Any record that never reaches code 0 or code 1023, or holds values that are not codes, is refused.
 
@@ -83,7 +83,7 @@ tests/test_model.py and tests/test_linearity.py hold the model to known answers:
 
 ## Left out
 
-- The second pole. tau is fitted to the early settling tail. A loop that rings does not follow one pole, so near the phase-margin limit the model's settling error can be off either way; at the designed 70 degrees the ringing is small.
+- The second pole. tau is fitted to the early settling tail. A loop that rings does not follow one pole, so near the phase-margin limit the model's settling error can be off either way; at the designed 70 degrees the ringing is small. At tt the fit gives 2.27 ns for mdac1, where the loops testbench's crossover of 52.3 MHz gives 1/(2 pi f) = 3.04 ns (both schematic runs with the stage-1 leaves extracted, `signoff sim signoff/bedra.toml model` and `loops` at tt). Either leaves a settling error below 1e-5 after 41 ns, so the figures do not depend on the choice.
 - Slewing, and the reference and common-mode settling. The references are driven through 25 ohm onto 20 pF of decoupling, and their code-dependent droop is not modelled.
 - Clock jitter and aperture skew. Every sample is taken at an exact instant, and the stage-1 comparators' skew is absorbed by redundancy.
 - Flicker noise, comparator noise and hysteresis. Flicker noise moves the low bins of a spectrum rather than the near-Nyquist error, and comparator errors in the stages are absorbed by redundancy. The flash's noise reaches the input divided by 256.
@@ -92,4 +92,4 @@ tests/test_model.py and tests/test_linearity.py hold the model to known answers:
 
 ## Run time
 
-On this machine, pinned to one core with the test parameter file, the 40 cases (a 67584-point ramp and a 4096-point sine each) take 3.1 s of CPU. The whole command takes 4.9 s of wall time, 7.3 s with --plot and 8.5 s with --sweep, of which importing scipy.signal takes 2.1 s.
+On this machine, pinned to one core with the test parameter file, the 40 cases (then a 67584-point ramp, now 81920 points, and a 4096-point sine each) take 3.1 s of CPU. The whole command takes 4.9 s of wall time, 7.3 s with --plot and 8.5 s with --sweep, of which importing scipy.signal takes 2.1 s.
