@@ -29,62 +29,76 @@ vinp/vinn --> [stage 1] -> [stage 2] -> [stage 3] -> ... -> [stage 8] -> [flash]
 
 ## Results
 
-Every figure below is from the whole `signoff run` of `bash .ci/run` on a clean clone of main (commit c42d714), 8
-cores, 32.0 minutes of wall time, simulated in ngspice 45 with the kit's models. The blocks are schematics, except
-that every testbench holding stage 1 simulates the C-only extraction of the seven drawn leaves of mdac1 (the
-transistors with their fingers merged). The wires between the leaves keep estimated loads. The last three rows
-judge drawn leaves alone (signoff/mdac1.toml, where all seven are DRC and LVS clean).
+Every figure below is from the whole `signoff run` of `bash .ci/run` on a clean clone of main (commit c7aaa69), 8
+cores, 31.0 minutes of wall time, simulated in ngspice 45 with the kit's models. Both configurations gave SIGNOFF
+PASS. The blocks are schematics, except that every testbench holding stage 1 simulates the C-only extraction of the
+seven drawn leaves of mdac1 (the transistors with their fingers merged). The wires between the leaves keep
+estimated loads. Rows marked model come from the error model, whose parameters the model testbench takes from its
+own block simulations at the same corner (doc/model.md). The last three rows judge drawn leaves alone
+(signoff/mdac1.toml, where all seven are DRC and LVS clean).
 
-| Row | Limit | tt | ss | ss_cold | ff | Run |
+| Row | Limit | tt | ss | ss_cold | ff | Source |
 |---|---|---|---|---|---|---|
-| converter.enob | at least 8.0 bit | 9.80 | 9.92 | 9.31 | 9.78 | CI |
-| converter.startup_cycles | at most 20 | 3 | 4 | 5 | 4 | CI |
-| converter.power_mw | at most 5 mW (tt) | 1.65 |  |  |  | CI |
-| stage1_gain.gain_error_pct, worst of 30 samples | at most 0.3% | 0.118 | 0.148 | 0.158 | 0.127 | CI |
-| stage1_settling.settle_error_pct | at most 0.05% | 0.0022 | 0.0015 | 0.0072 | 0.0024 | CI |
-| stage1_settling.recovery_error_pct | at most 0.05% | 0.0010 | 0.0037 | 0.0096 | 0.0025 | CI |
-| comparator.offset_mv, sigma of 30 samples | at most 20 mV | 8.9 | 9.7 | 8.6 | 8.5 | CI |
-| comparator.offset_abs_mv, nominal | at most 10 mV | 0.66 | 0.34 | 0.03 | 1.66 | CI |
-| loops.pm1_deg / pm2_deg / pm3_deg | at least 60 deg | 79.7 / 80.8 / 73.6 | 79.7 / 81.4 / 74.1 | 85.6 / 86.7 / 73.3 | 79.0 / 79.9 / 71.7 | CI |
-| loops.cm_pm1_deg / cm_pm2_deg / cm_pm3_deg | at least 45 deg | 135 / 140 / 128 | 135 / 138 / 128 | 135 / 142 / 130 | 136 / 142 / 127 | CI |
-| input_switch.thd_dbc | at most -65 dBc | -85.1 | -81.1 | -77.5 | -92.6 | CI |
-| clockgen.nonoverlap_ns | at least 1.0 ns | 1.60 | 2.42 | 1.96 | 1.14 | CI |
-| clockgen.early_ns | at least 0.3 ns | 0.72 | 1.07 | 0.81 | 0.51 | CI |
-| logic.failures / unknown_outputs | 0 / 0 | 0 / 0 | | | | CI, Icarus |
-| amp.gm1_ms (mdac1_amp alone) | at least 0.45 mS | 0.580 | 0.492 | 0.592 | 0.678 | CI, signoff/mdac1.toml |
-| array.ratio_error_pct (mdac1_array alone) | at most 0.05% | 0.0057 | 0.0043 | 0.0046 | 0.0055 | CI, signoff/mdac1.toml |
-| array.top_parasitic_ff (mdac1_array alone) | at most 20 fF | 6.81 | 6.84 | 6.77 | 6.81 | CI, signoff/mdac1.toml |
+| converter.enob | at least 8.0 bit | 9.80 | 9.92 | 9.31 | 9.78 | transistors |
+| converter.startup_cycles | at most 20 | 3 | 4 | 5 | 4 | transistors |
+| converter.power_mw | at most 5 mW (tt) | 1.65 |  |  |  | transistors |
+| converter.enob_gap (enob_model 10.05) | at most 0.5 bit (tt) | 0.25 |  |  |  | model and transistors |
+| stage1_gain.gain_error_pct, worst of 30 samples | at most 0.3% | 0.118 | 0.148 | 0.158 | 0.127 | transistors |
+| stage1_settling.settle_error_pct | at most 0.05% | 0.0022 | 0.0015 | 0.0072 | 0.0024 | transistors |
+| stage1_settling.recovery_error_pct | at most 0.05% | 0.0010 | 0.0037 | 0.0096 | 0.0025 | transistors |
+| comparator.offset_mv, sigma of 30 samples | at most 20 mV | 8.9 | 9.7 | 8.6 | 8.5 | transistors |
+| comparator.offset_abs_mv, nominal | at most 10 mV | 0.66 | 0.34 | 0.03 | 1.66 | transistors |
+| loops.pm1_deg / pm2_deg / pm3_deg | at least 60 deg | 79.7 / 80.8 / 73.6 | 79.7 / 81.4 / 74.1 | 85.6 / 86.7 / 73.3 | 79.0 / 79.9 / 71.7 | transistors |
+| loops.cm_pm1_deg / cm_pm2_deg / cm_pm3_deg | at least 45 deg | 135 / 140 / 128 | 135 / 138 / 128 | 135 / 142 / 130 | 136 / 142 / 127 | transistors |
+| input_switch.thd_dbc | at most -65 dBc | -85.1 | -81.1 | -77.5 | -92.6 | transistors |
+| clockgen.nonoverlap_ns | at least 1.0 ns | 1.60 | 2.42 | 1.96 | 1.14 | transistors |
+| clockgen.early_ns | at least 0.3 ns | 0.72 | 1.07 | 0.81 | 0.51 | transistors |
+| model.dnl_cases | at least 38 of 40 | 40 | 40 | 40 | 40 | model |
+| model.missing_codes | at most 0 | 0 | 0 | 0 | 0 | model |
+| model.sndr_db, worst of 40 cases | at least 56 dB (58 dB stretch at ss, ss_cold) | 58.66 | 58.36 | 58.97 | 58.89 | model |
+| model.dnl_worst_lsb / inl_worst_lsb, all 40 cases | | -0.69 / 0.58 | -0.66 / 0.65 | -0.66 / 0.61 | -0.53 / 0.54 | model |
+| model.noise_total_uv (stage 1 alone) | | 250 (185) | 266 (196) | 230 (170) | 236 (175) | model, .noise estimate |
+| logic.failures / unknown_outputs | 0 / 0 | 0 / 0 | | | | Icarus |
+| flow.violations / setup_slack_ns / hold_slack_ns | 0 / at least 0 / at least 0 | 0 / 23.93 / 0.118 | | | | OpenROAD, slow and fast corners |
+| amp.gm1_ms (mdac1_amp alone) | at least 0.45 mS | 0.580 | 0.492 | 0.592 | 0.678 | extracted, signoff/mdac1.toml |
+| array.ratio_error_pct (mdac1_array alone) | at most 0.05% | 0.0057 | 0.0043 | 0.0046 | 0.0055 | extracted, signoff/mdac1.toml |
+| array.top_parasitic_ff (mdac1_array alone) | at most 20 fF | 6.81 | 6.84 | 6.77 | 6.81 | extracted, signoff/mdac1.toml |
 
 The converter converts a 32-point record at 15/32 of the clock after a 16-cycle pre-roll, with the correction
 logic in d_cosim, and every corner read a latency of 6 cycles. One LSB moves the SNDR of so short a record by
-about 1 dB. The loop figures of stage 3 are the worse of stages 3 and 8, each held at the DAC code its clocked run
-leaves (-1 at every corner). The error model's rows, model agreement and the flow rows have no figure yet (see
-signoff/pending). doc/crossed_corners.md holds the hand runs at six crossed corners, made on the schematic
-before any leaf was drawn.
+about 1 dB. The transistor ENOB is noiseless, because ngspice's devices are silent in transient. The noise is an
+estimate from .noise of each OTA and from 2kT/C, which the error model adds to its SNDR (model.sndr_db and
+model.noise_total_uv above). The error model draws comparator offsets at the 20 mV sigma that the comparator row
+allows. The loop figures of stage 3 are the worse of stages 3 and 8, each held at the DAC code its clocked run
+leaves (-1 at every corner). The routed correction logic has 390 cells (6661 um2), and the flow's power report gives
+0.052 mW at the slow corner with its default activity, an estimate that comes on top of the 1.65 mW above.
+doc/crossed_corners.md holds the hand runs at six crossed corners, made on the schematic before any leaf was drawn.
+The long linearity runs and spectra of `make sweep` are in doc/sweep.md.
 
 ## Run time
 
 The plan budgets the whole run at 200 core-minutes, so that it fits 120 minutes on a 2-core machine. The same CI
-run measured the following, each run on one thread with eight sharing eight cores. The run before it, on 248d91d
-with the same testbenches but for the comparator's start and the recovery reading, is given beside it.
+run took 200.0 CPU-minutes (user and system time of the whole `.ci/run`, set-up and drawing included). Each run
+is on one thread, with eight sharing eight cores, and the times below are each run folder's span.
 
-| Testbench | Runs | Share each | Measured each | Core-minutes | On 248d91d |
-|---|---|---|---|---|---|
-| converter | 4 corners | 20 min | 27.1 to 28.4 min | 111.3 | 95.9 |
-| stage1_gain | 30 samples at 4 corners | 20 s | 25 to 35 s (median 29.4) | 58.9 | 52.2 |
-| comparator | 30 samples and the nominal one at 4 corners | 7 s | 7 to 13 s (median 8.7) | 18.4 | 14.5 |
-| loops | 4 corners | 3 min | 3.2 to 4.0 min | 14.3 | 11.3 |
-| stage1_settling | 4 corners | 1 min | 79 to 85 s | 5.5 | 5.3 |
-| input_switch | 4 corners | 1 min | 60 to 75 s | 4.7 | 3.3 |
-| clockgen | 4 corners | 1 min | 18 to 20 s | 1.2 | 0.9 |
-| logic | 1 | 1 min | under 1 s | 0.0 | 0.0 |
-| planted faults | 3 rows at 4 corners | | 5.6 core-minutes | 5.6 | 5.0 |
-| mdac1 drawn leaves | DRC, LVS, extraction, 3 rows, 1 fault | 5 min | 71 s of wall time | about 3 | about 3 |
+| Testbench | Runs | Share each | Measured each | Core-minutes |
+|---|---|---|---|---|
+| converter | 4 corners, the error model's block runs at tt | 20 min | 22.6 to 24.9 min | 93.4 |
+| stage1_gain | 30 samples at 4 corners | 20 s | 15 to 35 s (median 22.1) | 44.6 |
+| comparator | 30 samples and the nominal one at 4 corners | 7 s | 4.5 to 9.1 s (median 6.6) | 13.8 |
+| loops | 4 corners | 3 min | 2.6 to 3.4 min | 11.9 |
+| model | 4 corners | 3 min | 2.1 to 2.7 min | 9.4 |
+| stage1_settling | 4 corners | 1 min | 64 to 73 s | 4.5 |
+| input_switch | 4 corners | 1 min | 53 to 62 s | 3.8 |
+| flow | 1 | 5 min | 2.9 min | 2.9 |
+| clockgen | 4 corners | 1 min | 15 to 21 s | 1.1 |
+| logic | 1 | 1 min | under 1 s | 0.0 |
+| planted faults | the model at 4 corners, stage1_settling at 4, comparator at 4, logic once | | | 15.3 |
+| mdac1 drawn leaves | DRC, LVS, extraction, 3 rows, 1 fault | 5 min | 71 s of wall time | about 1.4 in its testbenches |
 
-The total is about 223 core-minutes on c42d714 and about 192 on 248d91d. Every testbench ran slower in the later
-run, the unchanged clock generator by a third, so the machine itself was slower then, and the budget is met or
-missed by the machine's speed on the day. The converter, stage1_gain, the comparator, loops and stage1_settling run
-over their own shares, which signoff/pending lists.
+The testbench spans add up to about 202 core-minutes with the faults and mdac1, so the run sits at the budget.
+The converter and stage1_gain run over their own shares, which signoff/pending lists. On an earlier day the same
+testbenches ran a sixth slower (c42d714), so the budget is met or missed by the machine's speed.
 
 ## Use
 

@@ -270,6 +270,78 @@ costs settling time, not distortion.
 
 ## Results
 
+Every figure here is from one whole `signoff run` of `bash .ci/run` on a clean clone of main at commit c7aaa69
+(8 cores, 31.0 minutes of wall time), taken from its spec/table.md and spec/values.csv. Both configurations gave
+SIGNOFF PASS. Transistor figures are from schematic blocks with the seven drawn stage-1 leaves extracted (C only),
+and the wires between the leaves keep estimated loads. Model figures come from the error model at each corner,
+with parameters from the model testbench's own block simulations in the same run (doc/model.md).
+
+### Converter
+
+| Figure | Limit | tt | ss | ss_cold | ff | Source |
+|---|---|---|---|---|---|---|
+| ENOB near Nyquist, 32-point record | at least 8.0 bit | 9.80 | 9.92 | 9.31 | 9.78 | transistors |
+| start-up | at most 20 cycles | 3 | 4 | 5 | 4 | transistors |
+| power at 10 MS/s | at most 5 mW (tt) | 1.65 | | | | transistors |
+| model ENOB, same tone, noise off | | 10.05 | | | | model |
+| model against transistor ENOB | at most 0.5 bit (tt) | 0.25 | | | | model and transistors |
+| SNDR near Nyquist, worst of 40 cases | at least 56 dB | 58.66 | 58.36 | 58.97 | 58.89 | model |
+| SNDR stretch row | at least 58 dB (ss, ss_cold) | | 58.36 | 58.97 | | model |
+| cases with abs(DNL) at most 0.8 LSB, no missing code | at least 38 of 40 | 40 | 40 | 40 | 40 | model |
+| missing codes, 40 cases | 0 | 0 | 0 | 0 | 0 | model |
+| worst DNL / INL of 40 cases | | -0.69 / 0.58 | -0.66 / 0.65 | -0.66 / 0.61 | -0.53 / 0.54 | model |
+| input-referred noise, total (stage 1) | | 250 (185) uV | 266 (196) uV | 230 (170) uV | 236 (175) uV | model, .noise estimate |
+
+The power counts vdd, the reference sources and ibias: 1.62 mW from vdd at tt, of which the OTAs take most. The
+routed correction logic adds an estimated 0.05 mW (the flow's power report at its slow corner with default
+activity, 390 cells), so we put the macro at about 1.71 mW.
+
+The transistor run is noiseless, so it shows quantization, distortion and settling. The model with its noise off
+gives 10.05 bit on the same 32 samples, 0.25 bit above the transistors. With noise on and the mismatch cases, the
+model's SNDR falls to 58.4 to 59.0 dB. Its noise estimate is above the hand budget of the sizing section: the
+stage-1 OTA's .noise, held in amplification with its loads, gives 296 to 338 uV of differential output noise (148
+to 169 uV at the input), where the budget took about 99 uV. The total of 230 to 266 uV against 338 uV of
+quantization noise leaves an SNR of 59.9 to 60.3 dB. The model draws comparator offsets at the 20 mV sigma that
+the comparator row allows. The DNL of about 0.17 LSB that alternates from code to code in the mismatch cases
+comes from the flash comparators' offsets (a hand run of the model on the worst tt case with ideal flash levels
+gives a median abs(DNL) of 0.001 LSB against 0.172 LSB as drawn), and
+the larger steps from stage 1 (doc/model_dnl_inl.png).
+
+ss_cold converts at 9.31 bit against 9.8 to 9.9 elsewhere. The stage-1 output common mode moves with the residue
+there, because the OTA outputs are not reset while sampling (signoff/pending, output_reset).
+
+### Stage 1
+
+| Figure | Limit | tt | ss | ss_cold | ff |
+|---|---|---|---|---|---|
+| interstage gain error, worst of 30 mismatch samples | at most 0.3% | 0.118% | 0.148% | 0.158% | 0.127% |
+| residue settling error after 40 ns, of Vref | at most 0.05% | 0.0022% | 0.0015% | 0.0072% | 0.0024% |
+| over-range recovery error, of Vref | at most 0.05% | 0.0010% | 0.0037% | 0.0096% | 0.0025% |
+| input network tracking distortion | at most -65 dBc | -85.1 dBc | -81.1 dBc | -77.5 dBc | -92.6 dBc |
+| loop phase margin, differential / common mode | at least 60 / 45 deg | 79.7 / 135 | 79.7 / 135 | 85.6 / 135 | 79.0 / 136 |
+
+All from transistors. The model testbench's stage-gain runs give mdac1 a nominal gain of 1.9984 to 1.9992 over
+the corners in all three output regions, and a settling time constant of 1.3 to 3.4 ns.
+
+### Other blocks
+
+| Figure | Limit | tt | ss | ss_cold | ff |
+|---|---|---|---|---|---|
+| comparator offset, sigma of 30 samples | at most 20 mV | 8.9 mV | 9.7 mV | 8.6 mV | 8.5 mV |
+| comparator offset, nominal | at most 10 mV | 0.66 mV | 0.34 mV | 0.03 mV | 1.66 mV |
+| stage-2 loop phase margin, differential / common mode | at least 60 / 45 deg | 80.8 / 140 | 81.4 / 138 | 86.7 / 142 | 79.9 / 142 |
+| stages 3 to 8 loop phase margin, differential / common mode | at least 60 / 45 deg | 73.6 / 128 | 74.1 / 128 | 73.3 / 130 | 71.7 / 127 |
+| clock non-overlap | at least 1.0 ns | 1.60 ns | 2.42 ns | 1.96 ns | 1.14 ns |
+| early-phase lead | at least 0.3 ns | 0.72 ns | 1.07 ns | 0.81 ns | 0.51 ns |
+
+All from transistors. The correction logic passes its Icarus testbench with no failure and no unknown output
+after reset. Through the PDK's stock OpenROAD flow it routes with no violation, and at its slow and fast corners
+with a 5% derate the worst setup slack is 23.93 ns and the worst hold slack 0.118 ns.
+
+In signoff/mdac1.toml the drawn stage-1 leaves are DRC and LVS clean. The drawn OTA's first-stage gm is 0.492 to
+0.678 mS (at least 0.45 mS), and the drawn array's Cf against Cs is within 0.0057% with 6.8 fF of summing-node
+wiring (extracted).
+
 ## Notes on method
 
 Every testbench of signoff/bedra.toml starts from a supply ramp. vdd, the references and ibias rise together over
@@ -311,5 +383,5 @@ read 62.8 against 60.8 dB. Long records and linearity belong to the error model.
 |---|---|---|---|
 | doc/spectrum_tt.png | output spectrum of the converter's 32-point record at tt, in dBFS, with the SNDR in its title | `signoff sim signoff/bedra.toml converter --corner tt --out build/plots/converter` on commit 422b20e, then `.venv/bin/python doc/plots.py spectrum build/plots/converter/spec/converter/tt/codes.txt doc/spectrum_tt.png` | schematic, stage-1 leaves extracted |
 | doc/settling_tt.png | stage-1 residue in the stretched amplification phase at tt, and its error against the 0.05% band with the 40 ns mark | `signoff sim signoff/bedra.toml stage1_settling --corner tt --out build/plots/settling` on commit 422b20e, its deck rerun by `.venv/bin/python doc/plots.py settling build/plots/settling doc/settling_tt.png` with one added wrdata line | schematic, stage-1 leaves extracted |
-| doc/model_dnl_inl.png | DNL and INL from the error model | the error model | model |
+| doc/model_dnl_inl.png | DNL and INL of the worst of 40 mismatch cases from the error model at tt | `signoff sim signoff/bedra.toml model --corner tt --out build/plots/model` on commit 6fcd70b, then `.venv/bin/python -m bedra.model build/plots/model/spec/model/tt/model_params.json --plot doc/model_dnl_inl.png` (`make plots`) | model |
 | doc/mdac1_layout.png | the seven drawn leaves of mdac1 at one scale | `make picture` | layout |
