@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-VREF = 0.6
+from bedra.converter import VREF
+
 UNIT_F = 125e-15
 UNIT_AREA_UM2 = 9.13 * 9.13
 UNITS = {"mdac1": 4, "mdac2": 2, "mdac3": 1}

@@ -1,7 +1,5 @@
 import argparse
-import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,14 +12,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bedra import converter, spectrum  # noqa: E402
+from bedra import blocks, converter, spectrum  # noqa: E402
 
 FULL_SCALE_POWER = (spectrum.FULL_SCALE_CODES / 2) ** 2 / 2  # full-scale sine, in codes squared
-VREF = 0.6
 SETTLE_TIME = 40e-9
 BAND_PCT = 0.05
 SCRATCH = ROOT / "build" / "plots" / "settling_rerun"
 WAVES = "settling.txt"
+FIGURES = ["amplify_start", "residue_final", "settle_error_pct"]
 SHOWN = 120e-9  # of the 400 ns phase; the title holds the largest error over all of it
 
 
@@ -79,34 +77,16 @@ def with_wrdata(text):
     return "\n".join(lines) + "\n"
 
 
-def printed(log_text, names):
-    """Last value that the deck printed under each name."""
-    values = {}
-    for line in log_text.splitlines():
-        match = re.match(r"\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$", line)
-        if match and match.group(1) in names:
-            values[match.group(1)] = float(match.group(2))
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise PlotError(f"the rerun printed no {', '.join(missing)}")
-    return values
-
-
 def rerun(deck, spiceinit):
     if SCRATCH.exists():
         shutil.rmtree(SCRATCH)
     shutil.copytree(deck.parent, SCRATCH, ignore=shutil.ignore_patterns("*.log", "*.log.cmd"))
     shutil.copy(spiceinit, SCRATCH / ".spiceinit")
-    (SCRATCH / deck.name).write_text(with_wrdata(deck.read_text()))
-
-    with open(SCRATCH / "rerun.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=SCRATCH, stdout=log, stderr=subprocess.STDOUT)
-    text = (SCRATCH / "rerun.log").read_text(errors="replace")
-    if done.returncode:
-        raise PlotError(f"ngspice exited with {done.returncode}; see {SCRATCH / 'rerun.log'}")
-    if "Transient op finished" in text:
-        raise PlotError("the operating point converged only by the transient fallback")
-    figures = printed(text, ["amplify_start", "residue_final", "settle_error_pct"])
+    try:
+        values, _ = blocks.simulate(SCRATCH, deck.stem, with_wrdata(deck.read_text()))
+        figures = dict(zip(FIGURES, blocks.wanted(values, FIGURES, deck.name)))
+    except blocks.SimulationError as error:
+        raise PlotError(str(error)) from None
 
     # wrdata writes a time column before every vector
     try:
@@ -124,7 +104,7 @@ def plot_settling(run_folder, picture):
     start, final = figures["amplify_start"], figures["residue_final"]
     shown = (time >= start - 5e-9) & (time <= start + SHOWN)
     since_ns = (time[shown] - start) * 1e9
-    error_pct = (residue[shown] - final) / VREF * 100
+    error_pct = (residue[shown] - final) / converter.VREF * 100
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True, height_ratios=[1, 1.3])
     upper.plot(since_ns, residue[shown], color="tab:blue", linewidth=1)
