@@ -29,9 +29,9 @@ vinp/vinn --> [stage 1] -> [stage 2] -> [stage 3] -> ... -> [stage 8] -> [flash]
 
 ## Results
 
-Every figure below is from the whole `signoff run` of `bash .ci/run` on a clean clone of main (commit c7aaa69), 8
-cores, 31.0 minutes of wall time, simulated in ngspice 45 with the kit's models. Both configurations gave SIGNOFF
-PASS. The blocks are schematics, except that every testbench holding stage 1 simulates the C-only extraction of the
+Every figure below is from the whole `signoff run` of `bash .ci/run` on a clean clone of main (commit 6f56824), 8
+cores, 27.2 minutes of wall time, simulated in ngspice 45 with the kit's models. Both configurations gave SIGNOFF
+PASS. An earlier run on c7aaa69, whose circuits, testbenches and model are the same, gave the same value in every row. The blocks are schematics, except that every testbench holding stage 1 simulates the C-only extraction of the
 seven drawn leaves of mdac1 (the transistors with their fingers merged). The wires between the leaves keep
 estimated loads. Rows marked model come from the error model, whose parameters the model testbench takes from its
 own block simulations at the same corner (doc/model.md). The last three rows judge drawn leaves alone
@@ -77,28 +77,29 @@ The long linearity runs and spectra of `make sweep` are in doc/sweep.md.
 
 ## Run time
 
-The plan budgets the whole run at 200 core-minutes, so that it fits 120 minutes on a 2-core machine. The same CI
-run took 200.0 CPU-minutes (user and system time of the whole `.ci/run`, set-up and drawing included). Each run
-is on one thread, with eight sharing eight cores, and the times below are each run folder's span.
+The plan budgets the whole run at 200 core-minutes, so that it fits 120 minutes on a 2-core machine. The CI run on
+6f56824 took 182.5 CPU-minutes (user and system time of the whole `.ci/run`, set-up and drawing included), and the
+one on c7aaa69 took 200.0. Each run is on one thread, with eight sharing eight cores, and the times below are each
+run folder's span in the run on 6f56824.
 
 | Testbench | Runs | Share each | Measured each | Core-minutes |
 |---|---|---|---|---|
-| converter | 4 corners, the error model's block runs at tt | 20 min | 22.6 to 24.9 min | 93.4 |
-| stage1_gain | 30 samples at 4 corners | 20 s | 15 to 35 s (median 22.1) | 44.6 |
-| comparator | 30 samples and the nominal one at 4 corners | 7 s | 4.5 to 9.1 s (median 6.6) | 13.8 |
-| loops | 4 corners | 3 min | 2.6 to 3.4 min | 11.9 |
-| model | 4 corners | 3 min | 2.1 to 2.7 min | 9.4 |
-| stage1_settling | 4 corners | 1 min | 64 to 73 s | 4.5 |
-| input_switch | 4 corners | 1 min | 53 to 62 s | 3.8 |
-| flow | 1 | 5 min | 2.9 min | 2.9 |
-| clockgen | 4 corners | 1 min | 15 to 21 s | 1.1 |
+| converter | 4 corners, the error model's block runs at tt | 20 min | 21.7 to 23.2 min | 88.5 |
+| stage1_gain | 30 samples at 4 corners | 20 s | 17 to 35 s (median 27.3) | 52.5 |
+| comparator | 30 samples and the nominal one at 4 corners | 7 s | 4.3 to 7.9 s (median 4.9) | 10.6 |
+| loops | 4 corners | 3 min | 1.8 to 2.4 min | 8.3 |
+| model | 4 corners | 3 min | 1.6 to 1.7 min | 6.6 |
+| stage1_settling | 4 corners | 1 min | 48 to 56 s | 3.5 |
+| input_switch | 4 corners | 1 min | 36 to 38 s | 2.5 |
+| flow | 1 | 5 min | 2.0 min | 2.0 |
+| clockgen | 4 corners | 1 min | 10 to 12 s | 0.7 |
 | logic | 1 | 1 min | under 1 s | 0.0 |
-| planted faults | the model at 4 corners, stage1_settling at 4, comparator at 4, logic once | | | 15.3 |
-| mdac1 drawn leaves | DRC, LVS, extraction, 3 rows, 1 fault | 5 min | 71 s of wall time | about 1.4 in its testbenches |
+| planted faults | the model at 4 corners, stage1_settling at 4, comparator at 4, logic once | | | 8.8 |
+| mdac1 drawn leaves | DRC, LVS, extraction, 3 rows, 1 fault | 5 min | about 75 s of wall time | about 1.4 in its testbenches |
 
-The testbench spans add up to about 202 core-minutes with the faults and mdac1, so the run sits at the budget.
-The converter and stage1_gain run over their own shares, which signoff/pending lists. On an earlier day the same
-testbenches ran a sixth slower (c42d714), so the budget is met or missed by the machine's speed.
+The testbench spans add up to about 185 core-minutes with the faults and mdac1. The converter and stage1_gain run
+over their own shares, which signoff/pending lists. The run on c7aaa69 was a tenth slower in every testbench but
+stage1_gain, and sat at the budget, so the margin depends on the machine's speed on the day.
 
 ## Use
 

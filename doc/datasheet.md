@@ -270,8 +270,9 @@ costs settling time, not distortion.
 
 ## Results
 
-Every figure here is from one whole `signoff run` of `bash .ci/run` on a clean clone of main at commit c7aaa69
-(8 cores, 31.0 minutes of wall time), taken from its spec/table.md and spec/values.csv. Both configurations gave
+Every figure here is from one whole `signoff run` of `bash .ci/run` on a clean clone of main at commit 6f56824
+(8 cores, 27.2 minutes of wall time), taken from its spec/table.md and spec/values.csv. An earlier run on c7aaa69
+gave the same value in every row. Both configurations gave
 SIGNOFF PASS. Transistor figures are from schematic blocks with the seven drawn stage-1 leaves extracted (C only),
 and the wires between the leaves keep estimated loads. Model figures come from the error model at each corner,
 with parameters from the model testbench's own block simulations in the same run (doc/model.md).
