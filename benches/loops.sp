@@ -13,7 +13,7 @@ Bedra OTA loop gains, stages 1, 2, 3 and 8 held in amplification after a clocked
 * broken at the OTA outputs (ota_p, ota_n). These copies must follow cells/levels/stage*.sp.
 .subckt probe_stage1 vinp vinn voutp voutn hi lo refp refn vcm t1p t1n ph_s ph_sb ph_se ph_seb ph_a ph_ab
 + vbp vbpc vbnc vbn vcmi vdd vss ota_p ota_n
-xota sumn sump ota_p ota_n cmfb ph_s vbp vbpc vbnc vdd vss mdac1_ota
+xota sumn sump ota_p ota_n cmfb ph_s ph_sb vbp vbpc vbnc vdd vss mdac1_ota
 xnet vinp vinn voutp voutn refp refn vcm hi lo hi_ready lo_ready ph_s ph_sb ph_se ph_seb ph_a ph_ab
 + vbp vcmi sump sumn cmfb vdd vss mdac1_net
 xhi vinp vinn t1p t1n ph_seb hi hi_b hi_ready vdd vss comparator
@@ -30,7 +30,7 @@ cw_lo_ready lo_ready vss 5f $ wire 50 um
 
 .subckt probe_stage2 vinp vinn voutp voutn hi lo refp refn vcm t1p t1n ph_s ph_sb ph_se ph_seb ph_a ph_ab
 + vbp vbpc vbnc vbn vcmi vdd vss ota_p ota_n
-xota sumn sump ota_p ota_n cmfb ph_s vbp vbpc vbnc vdd vss mdac2_ota
+xota sumn sump ota_p ota_n cmfb ph_s ph_sb vbp vbpc vbnc vdd vss mdac2_ota
 xnet vinp vinn voutp voutn refp refn vcm hi lo hi_ready lo_ready ph_s ph_sb ph_se ph_seb ph_a ph_ab
 + vbp vcmi sump sumn cmfb vdd vss mdac2_net
 xhi vinp vinn t1p t1n ph_seb hi hi_b hi_ready vdd vss comparator
@@ -45,7 +45,7 @@ cw_lo_ready lo_ready vss 5f $ wire 50 um
 
 .subckt probe_stage3 vinp vinn voutp voutn hi lo refp refn vcm t1p t1n ph_s ph_sb ph_se ph_seb ph_a ph_ab
 + vbp vbpc vbnc vbn vcmi vdd vss ota_p ota_n
-xota sumn sump ota_p ota_n cmfb ph_s vbp vbpc vbnc vdd vss mdac3_ota
+xota sumn sump ota_p ota_n cmfb ph_s ph_sb vbp vbpc vbnc vdd vss mdac3_ota
 xnet vinp vinn voutp voutn refp refn vcm hi lo hi_ready lo_ready ph_s ph_sb ph_se ph_seb ph_a ph_ab
 + vbp vcmi sump sumn cmfb vdd vss mdac3_net
 xhi vinp vinn t1p t1n ph_seb hi hi_b hi_ready vdd vss comparator

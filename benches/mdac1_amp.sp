@@ -1,7 +1,7 @@
 Bedra stage-1 OTA transistors, first-stage transconductance with the outputs held
 .include ../cells/bias.sp
 xbias ibias vbp vbpc vbnc vbn vcmi vdd 0 bias
-xdut inp inn outp outn o1p o1n ld vbp 0 vbp vbpc vbnc vdd 0 mdac1_amp
+xdut inp inn outp outn o1p o1n ld vbp 0 vdd vbp vbpc vbnc vdd 0 mdac1_amp
 
 * SUPPLY RAMP
 vvdd vdd 0 pwl(0 0 100n {vdd})

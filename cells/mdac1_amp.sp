@@ -1,4 +1,4 @@
-.subckt mdac1_amp inp inn outp outn o1p o1n ld cmfb ph_s vbp vbpc vbnc vdd vss
+.subckt mdac1_amp inp inn outp outn o1p o1n ld cmfb ph_s ph_sb vbp vbpc vbnc vdd vss
 
 * FIRST STAGE
 xmt tail vbp vdd vdd sg13_lv_pmos w=40u l=0.3u ng=12 $ 60 uA, fingers as wide as the vbp diode
@@ -14,7 +14,11 @@ xml2 bn ld vss vss sg13_lv_nmos w=10u l=0.5u ng=10
 * FIRST-STAGE COMMON MODE
 * While sampling, the first-stage outputs are shorted and tied to the load gates, so the OTA idles as a
 * diode near zero differential output instead of at a rail. The capacitors hold that level through amplification.
-xsh o1p ph_s o1n vss sg13_lv_nmos w=2u l=0.13u ng=1
+* The short carries the Miller capacitors' charge while the outputs are reset, about 0.2 pC at a full-scale
+* residue. At about 2 kohm it keeps the Miller multiplication of that charge near 2.5. o1 sits near 0.4 V, so
+* the nmos carries most of it at the slow corners.
+xshn o1p ph_s o1n vss sg13_lv_nmos w=4u l=0.13u ng=1
+xshp o1p ph_sb o1n vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xsd o1p ph_s ld vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum, its charge lands on the load gates
 
 * SECOND STAGE

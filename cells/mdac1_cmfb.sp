@@ -17,4 +17,12 @@ xs2nbn r2nt ph_s voutn vss sg13_lv_nmos w=4u l=0.13u ng=1
 xs2nbp r2nt ph_sb voutn vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xs2nc r2nb ph_ab vbp vbp sg13_lv_pmos w=4u l=0.13u ng=1
 xs2nd r2nb ph_sb cmfb cmfb sg13_lv_pmos w=1u l=0.13u ng=1
+
+* OUTPUT RESET
+* While sampling, the outputs are shorted so that each amplification starts from zero instead of the last
+* residue. The gate is near 5 kohm at mid-rail at ss_cold. With about 1.4 pF a side and the Miller capacitors
+* through the first-stage short, the residue decays with a time constant near 8 ns there, six of them in the
+* phase. The nmos and pmos put their outer stripes on opposite outputs, so the junctions load both alike.
+xrsn voutp ph_s voutn vss sg13_lv_nmos w=10u l=0.13u ng=2
+xrsp voutn ph_sb voutp vdd sg13_lv_pmos w=20u l=0.13u ng=2
 .ends mdac1_cmfb

@@ -1,4 +1,4 @@
-.subckt mdac3_ota inp inn outp outn cmfb ph_s vbp vbpc vbnc vdd vss
+.subckt mdac3_ota inp inn outp outn cmfb ph_s ph_sb vbp vbpc vbnc vdd vss
 
 * FIRST STAGE
 xmt tail vbp vdd vdd sg13_lv_pmos w=10u l=0.3u ng=3 $ 15 uA, fingers as wide as the vbp diode
@@ -14,7 +14,8 @@ xml2 bn ld vss vss sg13_lv_nmos w=3u l=0.5u ng=3
 * FIRST-STAGE COMMON MODE
 * While sampling, the first-stage outputs are shorted and tied to the load gates, so the OTA idles as a
 * diode near zero differential output instead of at a rail. The capacitors hold that level through amplification.
-xsh o1p ph_s o1n vss sg13_lv_nmos w=2u l=0.13u ng=1
+xshn o1p ph_s o1n vss sg13_lv_nmos w=2u l=0.13u ng=1 $ carries the Miller capacitors' charge while the outputs reset
+xshp o1p ph_sb o1n vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xsd o1p ph_s ld vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum, its charge lands on the load gates
 xc1p o1p ld cap_cmim w=5.16u l=5.16u
 xc1n o1n ld cap_cmim w=5.16u l=5.16u
@@ -88,8 +89,7 @@ xz7 sz sz_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xz8 sz sz_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends mdac3_decode
 
-.subckt mdac3_net vinp vinn voutp voutn refp refn vcm hi lo hi_ready lo_ready ph_s ph_sb ph_se ph_seb ph_a ph_ab
-+ vbp vcmi sump sumn cmfb vdd vss
+.subckt mdac3_input vinp vinn sump sumn bsp bfp bsn bfn ph_s ph_sb ph_se ph_seb vcmi vdd vss
 
 * INPUT SWITCHES
 * Sized for settling only. The input is a settled residue, so the mid-rail resistance at ss_cold costs no distortion.
@@ -114,6 +114,21 @@ xcsp1 sump bsp cap_cmim w=9.13u l=9.13u
 xcfp1 sump bfp cap_cmim w=9.13u l=9.13u
 xcsn1 sumn bsn cap_cmim w=9.13u l=9.13u
 xcfn1 sumn bfn cap_cmim w=9.13u l=9.13u
+
+* WIRE LOADS
+cw_sump sump vss 8f $ wire 80 um
+cw_sumn sumn vss 8f $ wire 80 um
+cw_bsp bsp vss 6f $ wire 60 um
+cw_bsn bsn vss 6f $ wire 60 um
+cw_bfp bfp vss 6f $ wire 60 um
+cw_bfn bfn vss 6f $ wire 60 um
+.ends mdac3_input
+
+.subckt mdac3_net vinp vinn voutp voutn refp refn vcm hi lo hi_ready lo_ready ph_s ph_sb ph_se ph_seb ph_a ph_ab
++ vbp vcmi sump sumn cmfb vdd vss
+
+* INPUT NETWORK
+xin vinp vinn sump sumn bsp bfp bsn bfn ph_s ph_sb ph_se ph_seb vcmi vdd vss mdac3_input
 
 * FLIP-AROUND
 xffpn bfp ph_a voutp vss sg13_lv_nmos w=5u l=0.13u ng=1 $ about 9.6 kohm at mid-rail at ss_cold, in series with Cf
@@ -152,13 +167,14 @@ xs2nbp r2nt ph_sb voutn vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xs2nc r2nb ph_ab vbp vbp sg13_lv_pmos w=2u l=0.13u ng=1
 xs2nd r2nb ph_sb cmfb cmfb sg13_lv_pmos w=1u l=0.13u ng=1
 
+* OUTPUT RESET
+* While sampling, the outputs are shorted so that each amplification starts from zero instead of the last
+* residue. The gate is near 12 kohm at mid-rail at ss_cold. With about 0.45 pF a side and the Miller
+* capacitors through the first-stage short, the residue decays with a time constant near 4 ns there.
+xrsn voutp ph_s voutn vss sg13_lv_nmos w=4u l=0.13u ng=2
+xrsp voutn ph_sb voutp vdd sg13_lv_pmos w=8u l=0.13u ng=2
+
 * WIRE LOADS
-cw_sump sump vss 8f $ wire 80 um
-cw_sumn sumn vss 8f $ wire 80 um
-cw_bsp bsp vss 6f $ wire 60 um
-cw_bsn bsn vss 6f $ wire 60 um
-cw_bfp bfp vss 6f $ wire 60 um
-cw_bfn bfn vss 6f $ wire 60 um
 cw_voutp voutp vss 6f $ wire 60 um
 cw_voutn voutn vss 6f $ wire 60 um
 .ends mdac3_net
@@ -166,7 +182,7 @@ cw_voutn voutn vss 6f $ wire 60 um
 .subckt mdac3 vinp vinn voutp voutn refp refn vcm hi lo hi_ready lo_ready ph_s ph_sb ph_se ph_seb ph_a ph_ab
 + vbp vbpc vbnc vbn vcmi vdd vss
 * vbn is not used here. The drivers copy the first-stage loads instead of the vbn diode.
-xota sumn sump voutp voutn cmfb ph_s vbp vbpc vbnc vdd vss mdac3_ota
+xota sumn sump voutp voutn cmfb ph_s ph_sb vbp vbpc vbnc vdd vss mdac3_ota
 xnet vinp vinn voutp voutn refp refn vcm hi lo hi_ready lo_ready ph_s ph_sb ph_se ph_seb ph_a ph_ab
 + vbp vcmi sump sumn cmfb vdd vss mdac3_net
 .ends mdac3

@@ -8,8 +8,9 @@ source [file join [file dirname [info script]] paint.tcl]
 source [file join [file dirname [info script]] row.tcl]
 
 # BUSES
-# The clock sits at the bottom, and the bias rails lie between the signal buses as shields.
-buses {ph_s vdd inp vbp inn tail ap vss an vbpc o1p vbnc o1n cmfb ld bp bn outp outn}
+# The clocks sit at the bottom, and the bias rails lie between the signal buses as shields. Each input and
+# each output has a quiet rail on both sides, and the two of a pair share the one between them.
+buses {ph_s ph_sb vdd inp vbp inn vss tail ap an bp bn o1p ld o1n vbpc outp cmfb outn vbnc}
 
 # FIRST-STAGE SIDES AND OUTPUT DRIVERS, LEFT HALF
 set x 0
@@ -24,7 +25,9 @@ set x [single mt sg13_lv_pmos 3.335 0.3 12 $x vdd tail vbp vdd]
 set x [centroid source sg13_lv_pmos 3.335 0.3 17 $x {outp vdd cmfb vdd} {outn vdd cmfb vdd}]
 
 # SAMPLING SHORT
-set x [single msh sg13_lv_nmos 2 0.13 1 $x o1p o1n ph_s vss]
+# The nmos sits next to the diode switch, whose body is tied by the rings around it.
+set x [single mshp sg13_lv_pmos 4 0.13 1 $x o1p o1n ph_sb vdd]
+set x [single mshn sg13_lv_nmos 4 0.13 1 $x o1p o1n ph_s vss]
 
 # The 0.3 um diode switch has no room for vias on its stripes, so its stripes run out sideways in metal1
 # to pads on either side. Its body is the substrate, tied by the rings around it.
@@ -51,7 +54,7 @@ set x [single mnc2 sg13_lv_nmos 8 0.5 4 $x o1p bn vbnc vss]
 set x [single m22 sg13_lv_nmos 1 0.5 40 $x outn vss o1p vss]
 
 # BUS METAL AND LABELS
-finish_buses {inp inn outp outn o1p o1n ld cmfb ph_s vbp vbpc vbnc vdd vss}
+finish_buses {inp inn outp outn o1p o1n ld cmfb ph_s ph_sb vbp vbpc vbnc vdd vss}
 
 select top cell
 writeall force

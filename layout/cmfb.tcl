@@ -80,6 +80,8 @@ proc quiet {name type w x side drain gate source} {
 }
 
 # SWITCHES, LEFT HALF
+# The output reset's nmos ends left of x = -40, and its pmos closes the right half.
+single xrsn sg13_lv_nmos 5 0.13 2 -48.0 voutp voutn ph_s vss
 set x -40.0
 set x [single xs2pan sg13_lv_nmos 4 0.13 1 $x r2pt vcm ph_a vss]
 set x [single xs2pap sg13_lv_pmos 4 0.13 1 $x r2pt vcm ph_ab vdd]
@@ -97,6 +99,7 @@ set x [single xs2nbp sg13_lv_pmos 4 0.13 1 $x r2nt voutn ph_sb vdd]
 set x [single xs2nbn sg13_lv_nmos 4 0.13 1 $x r2nt voutn ph_s vss]
 set x [single xs2nap sg13_lv_pmos 4 0.13 1 $x r2nt vcm ph_ab vdd]
 set x [single xs2nan sg13_lv_nmos 4 0.13 1 $x r2nt vcm ph_a vss]
+set x [single xrsp sg13_lv_pmos 10 0.13 2 $x voutn voutp ph_sb vdd]
 
 # CAPACITORS
 # A row above the buses. The sampling pair meets at the centre on cmfb, the refresh capacitors sit outside.

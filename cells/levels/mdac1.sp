@@ -1,7 +1,7 @@
-.subckt mdac1_ota inp inn outp outn cmfb ph_s vbp vbpc vbnc vdd vss
+.subckt mdac1_ota inp inn outp outn cmfb ph_s ph_sb vbp vbpc vbnc vdd vss
 * The transistors and the passive parts are drawn leaves. The wires between them are not drawn yet, so
 * they keep their estimates.
-xamp inp inn outp outn o1p o1n ld cmfb ph_s vbp vbpc vbnc vdd vss mdac1_amp
+xamp inp inn outp outn o1p o1n ld cmfb ph_s ph_sb vbp vbpc vbnc vdd vss mdac1_amp
 xcomp o1p o1n ld outp outn vss mdac1_comp
 
 * WIRE LOADS
@@ -53,7 +53,7 @@ cw_sz_b sz_b vss 10f $ wire 100 um
 .subckt mdac1 vinp vinn voutp voutn refp refn vcm hi lo hi_ready lo_ready ph_s ph_sb ph_se ph_seb ph_a ph_ab
 + vbp vbpc vbnc vbn vcmi vdd vss
 * vbn is not used here. The drivers copy the first-stage loads instead of the vbn diode.
-xota sumn sump voutp voutn cmfb ph_s vbp vbpc vbnc vdd vss mdac1_ota
+xota sumn sump voutp voutn cmfb ph_s ph_sb vbp vbpc vbnc vdd vss mdac1_ota
 xnet vinp vinn voutp voutn refp refn vcm hi lo hi_ready lo_ready ph_s ph_sb ph_se ph_seb ph_a ph_ab
 + vbp vcmi sump sumn cmfb vdd vss mdac1_net
 .ends mdac1
