@@ -2,6 +2,8 @@ Bedra stage-1 input network, tracking distortion of a near-Nyquist tone
 .include ../cells/levels/mdac1.sp
 .include ../cells/levels/stage1.sp
 .include ../cells/levels/dummy.sp
+* The loads' input network is a part of the mdac3 cell, which no line here instantiates, so its file is read.
+.include ../cells/mdac3.sp
 
 * SHARED BLOCKS
 xbias ibias vbp vbpc vbnc vbn vcmi vdd 0 bias

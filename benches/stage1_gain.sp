@@ -2,6 +2,8 @@ Bedra stage-1 interstage gain in the middle region and near both ends of the ran
 .include ../cells/levels/mdac1.sp
 .include ../cells/levels/stage1.sp
 .include ../cells/levels/stage2_load.sp
+* The load's input network is a part of the mdac2 cell, which no line here instantiates, so its file is read.
+.include ../cells/mdac2.sp
 
 * SHARED BLOCKS
 xbias ibias vbp vbpc vbnc vbn vcmi vdd 0 bias
