@@ -84,6 +84,10 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
   same ENOB (9.65 bit) and start-up (5 cycles). The loops testbench then stopped with "timestep too small" on
   xclock.clk_n, at ff with 4 um and 8 um switches and at tt with 2 um and 4 um, while it passes without them.
   The reset is not in the cells, and the item stays in signoff/pending (output_reset).
+- **Output reset in the cells.** With the loops testbench on phase sources, the reset went into every MDAC: a
+  transmission gate across the OTA outputs on the sampling phase, and the first-stage short made a transmission
+  gate as well. The loops testbench then ran at tt, ss_cold and ff with no stop, and stage1_settling at tt started
+  amplification from a residue of 0.065 V instead of the last one.
 
 - **Stage-8 dummy load.** The dummy was a whole mdac3 with its OTA and common-mode loop. It is now the input
   network alone (cells/levels/dummy.sp), which removes 77 transistors and the OTA current.
@@ -203,6 +207,10 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
   signoff/pending). The record is now 23 samples from cycle 9 (-85.2 dBc at tt), which also costs a tenth less
   run time.
 
+- **Input network read from another cell.** With the input networks of mdac2 and mdac3 as subcircuits of those
+  cells, stage1_gain stopped with "unknown subckt" on mdac2_input. signoff adds a cell's netlist only to a deck
+  that instantiates the cell, and stage1_gain holds stage2_load but no mdac2. stage1_gain and input_switch now
+  read the cell file that holds their loads' input network, as the loops testbench reads mdac2.sp.
 - **Charge tolerance with the leaves extracted.** With all seven stage-1 leaves extracted, stage1_gain at
   chgtol=1e-12 stopped with "timestep too small" on ibias in one CI sample of 120 (ss_cold sample 13, at 202 ns,
   with a 2 ns step) and, in a hand run of 60 samples with a 1 ns step, in tt sample 26. A rerun inside the deck
