@@ -141,7 +141,7 @@ def noise_deck(cell, root, header, netlist):
         "vibias ibias_source 0 {vdd}",
         "iibias ibias_source ibias 20u",
         "vbottom bottom 0 dc 0.55 ac 1",
-        f"xota inp inn outp outn cmfb 0 vbp vbpc vbnc vdd 0 {cell}_ota",
+        f"xota inp inn outp outn cmfb 0 vdd vbp vbpc vbnc vdd 0 {cell}_ota",
         f"cfp outp inn {feedback:.4g}",
         f"cfn outn inp {feedback:.4g}",
         f"csp inn bottom {feedback:.4g}",
