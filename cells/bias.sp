@@ -30,6 +30,8 @@ xmci rci cmref cmref rci sg13_lv_pmos w=6.7u l=0.2u ng=1 $ input-pair replica, 0
 * The replica sits behind about 50 kohm, and the top plates of every stage take their charge from vcmi, so a
 * unity-gain follower drives it. Its input pair copies the replica four times over, so it has the same 0.2 V
 * for its tail at every corner. About 2.6 kohm (1/gm) at the output settles a 5 pF load in about 13 ns.
+* vcmi sits up to 15 mV under the replica (at ff, 1 mV over it at ss_cold), from the mirror's unequal drain
+* voltages, which only gives the OTA tails that much more room.
 xmbt btail vbp vdd vdd sg13_lv_pmos w=26.64u l=0.3u ng=8 $ 40 uA, fingers as wide as the vbp diode
 xmba mirror cmref btail btail sg13_lv_pmos w=26.8u l=0.2u ng=4
 xmbb vcmi vcmi btail btail sg13_lv_pmos w=26.8u l=0.2u ng=4

@@ -87,7 +87,10 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
 - **Output reset in the cells.** With the loops testbench on phase sources, the reset went into every MDAC: a
   transmission gate across the OTA outputs on the sampling phase, and the first-stage short made a transmission
   gate as well. The loops testbench then ran at tt, ss_cold and ff with no stop, and stage1_settling at tt started
-  amplification from a residue of 0.065 V instead of the last one.
+  amplification from a residue of 0.065 V instead of the last one. In the converter run at ss_cold (schematic
+  levels, stage-1 leaves extracted) the stage-1 output common mode at the end of amplification came within
+  17.3 mV of vcm over the record, against 47.3 mV before, and ENOB rose from 9.31 to 9.69 bit. Stage 1 still sits
+  about 11 mV under vcm on average at tt and ss_cold, as it did before the reset.
 
 - **Stage-8 dummy load.** The dummy was a whole mdac3 with its OTA and common-mode loop. It is now the input
   network alone (cells/levels/dummy.sp), which removes 77 transistors and the OTA current.
