@@ -90,7 +90,9 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
   amplification from a residue of 0.065 V instead of the last one. In the converter run at ss_cold (schematic
   levels, stage-1 leaves extracted) the stage-1 output common mode at the end of amplification came within
   17.3 mV of vcm over the record, against 47.3 mV before, and ENOB rose from 9.31 to 9.69 bit. Stage 1 still sits
-  about 11 mV under vcm on average at tt and ss_cold, as it did before the reset.
+  under vcm on average, by 12 mV at tt, 10 mV at ss_cold and 20 mV at ff, so at ff it comes within 23.2 mV only.
+  That offset was there before the reset (0.535 V at tt in the loops testbench, 0.539 V with it) and is not mended
+  (signoff/pending, output_reset).
 
 - **Stage-8 dummy load.** The dummy was a whole mdac3 with its OTA and common-mode loop. It is now the input
   network alone (cells/levels/dummy.sp), which removes 77 transistors and the OTA current.
