@@ -258,6 +258,13 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
 - **Resistor without its marker.** Magic writes rppd without EXTBlock (111/0), and LVS then found no resistor.
   layout/comp_extblock.py draws the marker over each resistor body after Magic writes the GDS. A first version
   ended with `sys.exit` on failure, which KLayout's batch mode turns into exit status 0, so it raises instead.
+- **ph_s beside the load gates.** The stage-1 output common mode sits about 20 mV under vcm at ff (0.531 V in the
+  loops testbench) with the extracted OTA leaf, and at 0.552 V with its schematic. The extraction puts 1.1 fF
+  between ph_s and ld, from the diode switch's gate riser 0.7 um beside the ld riser, so the end of sampling
+  kicks the load gates down and the first stage's common mode sits 12 mV over them (3 mV on the schematic).
+  Moving that riser 1.6 um off cut the coupling to 0.54 fF and brought the testbench's figure at ff to 0.543 V,
+  but the loops testbench at tt then stopped in the supply ramp with "timestep too small" on ibias (50 ns), so
+  the leaf stays as drawn and the item stays open (signoff/pending, output_reset).
 - **A procedure named switch.** A layout procedure named `switch` would replace Tcl's own `switch` command, which
   the kit's generators use. The wide-device procedure of layout/switch.tcl is named `wide`.
 
