@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 SIGNOFF := signoff
 CONFIG := signoff/bedra.toml
-PYTHON := $(shell [ -x .venv/bin/python ] && echo .venv/bin/python || echo python3)
+PYTHON := .venv/bin/python
 CORNERS := tt,ss,ss_cold,ff
 RUNS := build/signoff/bedra.sim.converter/spec/converter
 
@@ -42,7 +42,7 @@ crossed: rtl draw
 # The testbenches read the extractions of the leaves with multi-finger transistors with their fingers merged.
 FINGERED := mdac1_amp mdac1_switch
 
-draw:
+draw: | .venv/bin/pytest
 	bash layout/draw.sh
 	$(SIGNOFF) extract signoff/mdac1.toml $(FINGERED)
 	for cell in $(FINGERED); do \
@@ -56,8 +56,15 @@ picture: draw
 	klayout -b -r layout/snapshot.py -rd gds_folder=build/layout -rd picture=doc/mdac1_layout.png -rd width=1200 -rd height=480 \
 	  -rd "cells=mdac1_amp,mdac1_comp;mdac1_array,mdac1_switch;mdac1_boot,mdac1_cmfb,mdac1_decode"
 
+# PYTHON ENVIRONMENT
+# A fresh clone makes its own from requirements.txt, as .ci/run does. An environment that already has pytest is
+# taken as it is.
+.venv/bin/pytest:
+	python3 -m venv .venv
+	.venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
+
 # SIGN-OFF
-test:
+test: | .venv/bin/pytest
 	$(PYTHON) -m pytest -q tests
 
 check: rtl test draw

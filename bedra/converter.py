@@ -19,6 +19,7 @@ EDGE = 100e-12
 STEP_RESETS = (0.3e-9, 0.45e-9, 0.6e-9, 0.75e-9, 0.9e-9, 1.05e-9, 1.2e-9, 1.4e-9, 1.6e-9, 2.0e-9, 2.5e-9, 3.0e-9, 4.0e-9)  # after each clk edge
 RESET_CYCLES = 2
 SETTLED_V = 10e-3  # common-mode band that counts as settled, as in the loops testbench
+FINAL_CYCLES = 8  # whose mean is the final common mode
 STAGES = 8
 # A run that stops with "timestep too small" is made again once at the second tolerance. At ff the run stopped in
 # cycle 23 at 2e-3 and during the supply ramp at 1e-3, each time with no step down to 1e-20 s converging.
@@ -136,19 +137,27 @@ def amplified(time, waves, stage, side):
     return at(time, waves[f"r{stage}{side}"], np.arange(TOTAL) * PERIOD + end)
 
 
-def startup(time, waves):
-    """First cycle from which every OTA output common mode stays within SETTLED_V of the band it spans later on.
+def output_common_mode(time, waves, stage):
+    return (amplified(time, waves, stage, "p") + amplified(time, waves, stage, "n")) / 2
 
-    The output common mode moves with the residue by a few mV at tt and by tens of mV at the slow corners, so each
-    stage is held to the range it covers over the second half of the run rather than to one final value.
-    """
+
+def startup(time, waves):
+    """First cycle from which every OTA output common mode stays within SETTLED_V of its final value, the mean
+    of its last FINAL_CYCLES cycles. A common mode that still drifts, or that moves with the residue by more
+    than the band, does not settle within the run."""
     worst = 0
     for stage in range(1, STAGES + 1):
-        common = (amplified(time, waves, stage, "p") + amplified(time, waves, stage, "n")) / 2
-        steady = common[TOTAL // 2:]
-        outside = np.nonzero((common < steady.min() - SETTLED_V) | (common > steady.max() + SETTLED_V))[0]
+        common = output_common_mode(time, waves, stage)
+        final = common[-FINAL_CYCLES:].mean()
+        outside = np.nonzero(np.abs(common - final) > SETTLED_V)[0]
         worst = max(worst, outside[-1] + 1 if outside.size else 0)
     return worst
+
+
+def common_mode_errors(time, waves):
+    """Each stage's largest distance of its output common mode from vcm over the record (V)."""
+    return [float(np.max(np.abs(output_common_mode(time, waves, stage)[PREROLL:] - REFERENCES["vcm"])))
+            for stage in range(1, STAGES + 1)]
 
 
 def latency(time, waves, every):
@@ -228,6 +237,7 @@ def main():
     sndr = spectrum.sndr_db(record, CYCLES)
     cycles, remainder = latency(time, waves, every)
     settled = startup(time, waves)
+    errors = common_mode_errors(time, waves)
 
     volts = {"vdd": vdd, "ibias": vdd, **REFERENCES}
     window = time >= PREROLL * PERIOD
@@ -237,6 +247,9 @@ def main():
     print(f"sndr_db = {sndr:.3f}")
     print(f"enob = {spectrum.enob(sndr):.4f}")
     print(f"startup_cycles = {settled}")
+    for stage, error in enumerate(errors, 1):
+        print(f"output_cm{stage}_mv = {error * 1e3:.2f}")
+    print(f"output_cm_mv = {max(errors) * 1e3:.2f}")
     print(f"latency = {cycles}")
     print(f"latency_remainder_mv = {remainder * 1e3:.3f}")
     print(f"record_first_cycle = {PREROLL}")

@@ -49,15 +49,42 @@ def test_startup_is_the_latest_stage(late):
     assert converter.startup(time, waves) == max(late, early)
 
 
-def test_a_common_mode_that_follows_the_signal_has_settled():
+def stages_with(common_modes):
+    """Waveforms for every stage, each with its own common mode a cycle and no differential signal."""
     waves = {}
     for stage in range(1, converter.STAGES + 1):
-        swing = [0.53 if cycle % 2 else 0.57 for cycle in range(converter.TOTAL)]
-        if stage == 2:
-            swing[:5] = [0.40] * 5
-        time, waves[f"r{stage}p"] = waveform(swing)
+        time, waves[f"r{stage}p"] = waveform(common_modes(stage))
         waves[f"r{stage}n"] = waves[f"r{stage}p"]
-    assert converter.startup(time, waves) == 5
+    return time, waves
+
+
+def test_a_settled_record_passes():
+    def common_modes(stage):
+        wobble = [0.553 if cycle % 2 else 0.547 for cycle in range(converter.TOTAL)]
+        return [0.40] * 4 + wobble[4:] if stage == 2 else wobble
+    assert converter.startup(*stages_with(common_modes)) == 4
+
+
+def test_a_slow_drift_does_not_settle():
+    # Stage 5 drifts by half a millivolt a cycle to the end of the run.
+    def common_modes(stage):
+        return [0.55 + 0.5e-3 * cycle if stage == 5 else 0.55 for cycle in range(converter.TOTAL)]
+    assert converter.startup(*stages_with(common_modes)) > 20
+
+
+def test_a_common_mode_that_swings_beyond_the_band_does_not_settle():
+    def common_modes(stage):
+        return [0.53 if cycle % 2 else 0.57 for cycle in range(converter.TOTAL)]
+    assert converter.startup(*stages_with(common_modes)) >= converter.TOTAL - 1
+
+
+def test_output_common_mode_is_read_over_the_record_only():
+    def common_modes(stage):
+        before = [0.70] * converter.PREROLL
+        record = [0.55 + 0.004 * stage if cycle == 7 else 0.55 for cycle in range(converter.POINTS)]
+        return before + record
+    errors = converter.common_mode_errors(*stages_with(common_modes))
+    assert errors == pytest.approx([0.004 * stage for stage in range(1, converter.STAGES + 1)])
 
 
 # LATENCY
