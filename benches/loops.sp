@@ -154,17 +154,20 @@ iin8n 0 o8n dc 0 ac 0
 * The summing nodes, the common-mode nodes and the DAC code of each probed stage are tied through a 1 GH
 * inductor, open in the run and in the loop analysis and a short in the operating point. A 1 Tohm resistor would do in
 * principle, but the off switches on these nodes leak more than 1 pS. Set to 1, sel holds a summing node
-* or a code at its value from the run, and holds a common-mode node at its offset from the nodes it
-* senses, as its capacitors do. Both summing nodes of a stage are held at their mean, because a few
-* microvolts between them would put the operating point far off at an OTA gain near 5000.
+* or a ready signal at its value from the run, a code at the held case's, and a common-mode node at its
+* offset from the nodes it senses, as its capacitors do. Both summing nodes of a stage are held about their mean, because a few
+* microvolts between them would put the operating point far off at an OTA gain near 5000. They are
+* split by the output's error from v_s*_res, so that the held OTA's own gain brings its output to
+* that residue, within 1/5000 of it.
 vsel_s1 sel_s1 0 0
 vv_s1_sum v_s1_sum 0 0
+vv_s1_res v_s1_res 0 0
 lt_s1_sump xs1.sump tm_s1_sump 1g
 rt_s1_sump tm_s1_sump te_s1_sump 1k
-et_s1_sump te_s1_sump 0 value={V(sel_s1)*(V(v_s1_sum)) + (1-V(sel_s1))*V(xs1.sump)}
+et_s1_sump te_s1_sump 0 value={V(sel_s1)*(V(v_s1_sum) - (V(v_s1_res) - V(r1p) + V(r1n))/2) + (1-V(sel_s1))*V(xs1.sump)}
 lt_s1_sumn xs1.sumn tm_s1_sumn 1g
 rt_s1_sumn tm_s1_sumn te_s1_sumn 1k
-et_s1_sumn te_s1_sumn 0 value={V(sel_s1)*(V(v_s1_sum)) + (1-V(sel_s1))*V(xs1.sumn)}
+et_s1_sumn te_s1_sumn 0 value={V(sel_s1)*(V(v_s1_sum) + (V(v_s1_res) - V(r1p) + V(r1n))/2) + (1-V(sel_s1))*V(xs1.sumn)}
 vv_s1_hi_ready v_s1_hi_ready 0 0
 lt_s1_hi_ready xs1.hi_ready tm_s1_hi_ready 1g
 rt_s1_hi_ready tm_s1_hi_ready te_s1_hi_ready 10
@@ -192,12 +195,13 @@ et_s1_ld te_s1_ld 0 value={V(sel_s1)*((V(xs1.xota.o1p)+V(xs1.xota.o1n))/2 - V(v_
 
 vsel_s2 sel_s2 0 0
 vv_s2_sum v_s2_sum 0 0
+vv_s2_res v_s2_res 0 0
 lt_s2_sump xs2.sump tm_s2_sump 1g
 rt_s2_sump tm_s2_sump te_s2_sump 1k
-et_s2_sump te_s2_sump 0 value={V(sel_s2)*(V(v_s2_sum)) + (1-V(sel_s2))*V(xs2.sump)}
+et_s2_sump te_s2_sump 0 value={V(sel_s2)*(V(v_s2_sum) - (V(v_s2_res) - V(r2p) + V(r2n))/2) + (1-V(sel_s2))*V(xs2.sump)}
 lt_s2_sumn xs2.sumn tm_s2_sumn 1g
 rt_s2_sumn tm_s2_sumn te_s2_sumn 1k
-et_s2_sumn te_s2_sumn 0 value={V(sel_s2)*(V(v_s2_sum)) + (1-V(sel_s2))*V(xs2.sumn)}
+et_s2_sumn te_s2_sumn 0 value={V(sel_s2)*(V(v_s2_sum) + (V(v_s2_res) - V(r2p) + V(r2n))/2) + (1-V(sel_s2))*V(xs2.sumn)}
 vv_s2_hi_ready v_s2_hi_ready 0 0
 lt_s2_hi_ready xs2.hi_ready tm_s2_hi_ready 1g
 rt_s2_hi_ready tm_s2_hi_ready te_s2_hi_ready 10
@@ -225,12 +229,13 @@ et_s2_ld te_s2_ld 0 value={V(sel_s2)*((V(xs2.xota.o1p)+V(xs2.xota.o1n))/2 - V(v_
 
 vsel_s3 sel_s3 0 0
 vv_s3_sum v_s3_sum 0 0
+vv_s3_res v_s3_res 0 0
 lt_s3_sump xs3.sump tm_s3_sump 1g
 rt_s3_sump tm_s3_sump te_s3_sump 1k
-et_s3_sump te_s3_sump 0 value={V(sel_s3)*(V(v_s3_sum)) + (1-V(sel_s3))*V(xs3.sump)}
+et_s3_sump te_s3_sump 0 value={V(sel_s3)*(V(v_s3_sum) - (V(v_s3_res) - V(r3p) + V(r3n))/2) + (1-V(sel_s3))*V(xs3.sump)}
 lt_s3_sumn xs3.sumn tm_s3_sumn 1g
 rt_s3_sumn tm_s3_sumn te_s3_sumn 1k
-et_s3_sumn te_s3_sumn 0 value={V(sel_s3)*(V(v_s3_sum)) + (1-V(sel_s3))*V(xs3.sumn)}
+et_s3_sumn te_s3_sumn 0 value={V(sel_s3)*(V(v_s3_sum) + (V(v_s3_res) - V(r3p) + V(r3n))/2) + (1-V(sel_s3))*V(xs3.sumn)}
 vv_s3_hi_ready v_s3_hi_ready 0 0
 lt_s3_hi_ready xs3.hi_ready tm_s3_hi_ready 1g
 rt_s3_hi_ready tm_s3_hi_ready te_s3_hi_ready 10
@@ -258,12 +263,13 @@ et_s3_ld te_s3_ld 0 value={V(sel_s3)*((V(xs3.xota.o1p)+V(xs3.xota.o1n))/2 - V(v_
 
 vsel_s8 sel_s8 0 0
 vv_s8_sum v_s8_sum 0 0
+vv_s8_res v_s8_res 0 0
 lt_s8_sump xs8.sump tm_s8_sump 1g
 rt_s8_sump tm_s8_sump te_s8_sump 1k
-et_s8_sump te_s8_sump 0 value={V(sel_s8)*(V(v_s8_sum)) + (1-V(sel_s8))*V(xs8.sump)}
+et_s8_sump te_s8_sump 0 value={V(sel_s8)*(V(v_s8_sum) - (V(v_s8_res) - V(r8p) + V(r8n))/2) + (1-V(sel_s8))*V(xs8.sump)}
 lt_s8_sumn xs8.sumn tm_s8_sumn 1g
 rt_s8_sumn tm_s8_sumn te_s8_sumn 1k
-et_s8_sumn te_s8_sumn 0 value={V(sel_s8)*(V(v_s8_sum)) + (1-V(sel_s8))*V(xs8.sumn)}
+et_s8_sumn te_s8_sumn 0 value={V(sel_s8)*(V(v_s8_sum) + (V(v_s8_res) - V(r8p) + V(r8n))/2) + (1-V(sel_s8))*V(xs8.sumn)}
 vv_s8_hi_ready v_s8_hi_ready 0 0
 lt_s8_hi_ready xs8.hi_ready tm_s8_hi_ready 1g
 rt_s8_hi_ready tm_s8_hi_ready te_s8_hi_ready 10
@@ -296,7 +302,7 @@ et_s8_ld te_s8_ld 0 value={V(sel_s8)*((V(xs8.xota.o1p)+V(xs8.xota.o1n))/2 - V(v_
 * A failed operating point must stop the deck instead of falling back to a transient one.
 optran 1 1 1 0 10u 0
 option noinit keepopinfo
-save v(vdd)
+save v(vdd) v(vcmi)
 save v(r1p) v(r1n) v(xs1.sump) v(xs1.sumn) v(xs1.cmfb) v(xs1.xota.ld) v(xs1.xota.o1p) v(xs1.xota.o1n) v(o1p) v(o1n) i(vpr1p) i(vpr1n) v(xs1.hi_ready) v(xs1.lo_ready) v(hi1) v(lo1)
 save v(r2p) v(r2n) v(xs2.sump) v(xs2.sumn) v(xs2.cmfb) v(xs2.xota.ld) v(xs2.xota.o1p) v(xs2.xota.o1n) v(o2p) v(o2n) i(vpr2p) i(vpr2n) v(xs2.hi_ready) v(xs2.lo_ready) v(hi2) v(lo2)
 save v(r3p) v(r3n) v(xs3.sump) v(xs3.sumn) v(xs3.cmfb) v(xs3.xota.ld) v(xs3.xota.o1p) v(xs3.xota.o1n) v(o3p) v(o3n) i(vpr3p) i(vpr3n) v(xs3.hi_ready) v(xs3.lo_ready) v(hi3) v(lo3)
@@ -371,33 +377,33 @@ let cmfb8_offset = voc8_run - cmfb8_run
 let ld8_offset = o1c8_run - ld8_run
 let sum8_run = (sump8_run + sumn8_run)/2
 
+* VCMI DRIFT
+* Read at the same instant of the last three cycles, so that the kicks within a cycle cancel.
+meas tran vdd_run find v(vdd) at=498.5n
+meas tran vcmi_first find v(vcmi) at=298.5n
+meas tran vcmi_second find v(vcmi) at=398.5n
+meas tran vcmi_last find v(vcmi) at=498.5n
+let vcmi_drift_mv = 1000*(max(vcmi_first, max(vcmi_second, vcmi_last)) - min(vcmi_first, min(vcmi_second, vcmi_last)))
+
 * TIES SET FROM THE RUN
 alter vv_s1_sum dc = $&sum1_run
 alter vv_s1_hi_ready dc = $&hi_ready1_run
 alter vv_s1_lo_ready dc = $&lo_ready1_run
-alter vv_s1_hi dc = $&hi1_run
-alter vv_s1_lo dc = $&lo1_run
 alter vv_s1_cmfb dc = $&cmfb1_offset
 alter vv_s1_ld dc = $&ld1_offset
 alter vv_s2_sum dc = $&sum2_run
 alter vv_s2_hi_ready dc = $&hi_ready2_run
 alter vv_s2_lo_ready dc = $&lo_ready2_run
-alter vv_s2_hi dc = $&hi2_run
-alter vv_s2_lo dc = $&lo2_run
 alter vv_s2_cmfb dc = $&cmfb2_offset
 alter vv_s2_ld dc = $&ld2_offset
 alter vv_s3_sum dc = $&sum3_run
 alter vv_s3_hi_ready dc = $&hi_ready3_run
 alter vv_s3_lo_ready dc = $&lo_ready3_run
-alter vv_s3_hi dc = $&hi3_run
-alter vv_s3_lo dc = $&lo3_run
 alter vv_s3_cmfb dc = $&cmfb3_offset
 alter vv_s3_ld dc = $&ld3_offset
 alter vv_s8_sum dc = $&sum8_run
 alter vv_s8_hi_ready dc = $&hi_ready8_run
 alter vv_s8_lo_ready dc = $&lo_ready8_run
-alter vv_s8_hi dc = $&hi8_run
-alter vv_s8_lo dc = $&lo8_run
 alter vv_s8_cmfb dc = $&cmfb8_offset
 alter vv_s8_ld dc = $&ld8_offset
 setplot const
@@ -405,6 +411,7 @@ let voc1_ran = tran1.voc1_run
 let voc2_ran = tran1.voc2_run
 let voc3_ran = tran1.voc3_run
 let voc8_ran = tran1.voc8_run
+let vcmi_drift_mv = tran1.vcmi_drift_mv
 
 * LOOP ANALYSIS
 * Back to the sign-off tolerance for the operating points.
@@ -414,19 +421,60 @@ option reltol=1e-4
 optran 0 1 1 0 10u 0
 define tian(tv, ti) (tv*ti - 1)/(tv + ti + 2)
 
+* HELD CODES AND RESIDUES
+* Each probed stage is held at DAC code 0, -1 and +1 with no residue, then at +1 with a full-scale
+* residue (Vref, 0.6 V differential) and at -1 with minus full scale. The comparators are thermometer
+* coded, so the code is hi + lo - 1. At full scale the low output sits near 0.25 V, where its driver
+* loses gm.
+let vdd_held = tran1.vdd_run
+compose held_hi values 0 0 1 1 0
+compose held_lo values 1 0 1 1 0
+compose held_residue values 0 0 0 0.6 (-0.6)
+let held_index = 0
+let ac_count = 0
+let pm1_worst = 1000
+let cm_pm1_worst = 1000
+let gain1_worst = 1000
+let ugf1_worst = 1e6
+let pm2_worst = 1000
+let cm_pm2_worst = 1000
+let gain2_worst = 1000
+let ugf2_worst = 1e6
+let pm3_worst = 1000
+let cm_pm3_worst = 1000
+let gain3_worst = 1000
+let ugf3_worst = 1e6
+let pm8_worst = 1000
+let cm_pm8_worst = 1000
+let gain8_worst = 1000
+let ugf8_worst = 1e6
+
+foreach held code0 minus plus plus_fs minus_fs
+setplot const
+let hi_held = vdd_held*held_hi[held_index]
+let lo_held = vdd_held*held_lo[held_index]
+let residue_held = held_residue[held_index]
+let held_index = held_index + 1
+
 * ODD STAGES, PH2 HELD HIGH
 alter vph1_shape dc = 0
 alter vph1e_shape dc = 0
 alter vph2_shape dc = 1
 alter vph2e_shape dc = 1
 alter vsel_s1 dc = 1
+alter vv_s1_hi dc = $&hi_held
+alter vv_s1_lo dc = $&lo_held
+alter vv_s1_res dc = $&residue_held
 alter vsel_s3 dc = 1
+alter vv_s3_hi dc = $&hi_held
+alter vv_s3_lo dc = $&lo_held
+alter vv_s3_res dc = $&residue_held
 
-* STAGE 1
 * Differential voltage with common-mode current, then differential current with common-mode voltage.
 * The halves are symmetric, so each mode sees only its own injection. The currents are scaled so that
 * both injections move their nodes by similar amounts, because a small asymmetry (the first-stage
 * common-mode switch sits on one side) would otherwise let the larger one leak into the other mode.
+* STAGE 1
 alter vpr1p acmag = 0.5
 alter vpr1n acmag = 0.5
 alter @vpr1n[acphase] = 180
@@ -436,6 +484,7 @@ ac dec 10 10k 1g
 let tv_dm = -(v(o1p)-v(o1n))/(v(r1p)-v(r1n))
 let inj_cm = (i(vpr1p)+i(vpr1n))/2
 let ti_cm = (100u-inj_cm)/inj_cm
+set dm_plot = $curplot
 alter vpr1p acmag = 1
 alter vpr1n acmag = 1
 alter @vpr1n[acphase] = 0
@@ -446,25 +495,46 @@ ac dec 10 10k 1g
 let tv_cm = -(v(o1p)+v(o1n))/(v(r1p)+v(r1n))
 let inj_dm = (i(vpr1p)-i(vpr1n))/2
 let ti_dm = (50u-inj_dm)/inj_dm
-let loop_db = db(tian(ac1.tv_dm, ti_dm))
-let loop_pm = 180 + 180/pi*cph(tian(ac1.tv_dm, ti_dm))
-let cm_loop_db = db(tian(tv_cm, ac1.ti_cm))
-let cm_loop_pm = 180 + 180/pi*cph(tian(tv_cm, ac1.ti_cm))
+let loop_db = db(tian({$dm_plot}.tv_dm, ti_dm))
+let loop_pm = 180 + 180/pi*cph(tian({$dm_plot}.tv_dm, ti_dm))
+let cm_loop_db = db(tian(tv_cm, {$dm_plot}.ti_cm))
+let cm_loop_pm = 180 + 180/pi*cph(tian(tv_cm, {$dm_plot}.ti_cm))
 meas ac gain1 find loop_db at=10k
 meas ac ugf1 when loop_db=0
 meas ac pm1 find loop_pm when loop_db=0
 meas ac cm_pm1 find cm_loop_pm when cm_loop_db=0
+set cm_plot = $curplot
 alter vpr1p acmag = 0
 alter vpr1n acmag = 0
 alter iin1p acmag = 0
 alter iin1n acmag = 0
 alter @iin1n[acphase] = 0
+setplot const
+let dm_index = ac_count + 1
+let ac_count = ac_count + 2
+set dm_op = op$&dm_index
+set cm_op = op$&ac_count
+let pm1_deg_$held = {$cm_plot}.pm1
+let cm_pm1_deg_$held = {$cm_plot}.cm_pm1
+let gain1_db_$held = {$cm_plot}.gain1
+let ugf1_mhz_$held = {$cm_plot}.ugf1/1e6
+let cm1_error_mv_$held = 1000*max(abs(({$dm_op}.v(r1p) + {$dm_op}.v(r1n))/2 - voc1_ran), abs(({$cm_op}.v(r1p) + {$cm_op}.v(r1n))/2 - voc1_ran))
+let residue1_error_mv_$held = 1000*max(abs({$dm_op}.v(r1p) - {$dm_op}.v(r1n) - residue_held), abs({$cm_op}.v(r1p) - {$cm_op}.v(r1n) - residue_held))
+print pm1_deg_$held cm_pm1_deg_$held gain1_db_$held ugf1_mhz_$held cm1_error_mv_$held residue1_error_mv_$held
+if cm1_error_mv_$held > 10
+  echo stage 1 operating point is off the run by more than 10 mV with $held held
+  quit 1
+end
+if residue1_error_mv_$held > 10
+  echo stage 1 residue is more than 10 mV off its target with $held held
+  quit 1
+end
+let pm1_worst = min(pm1_worst, pm1_deg_$held)
+let cm_pm1_worst = min(cm_pm1_worst, cm_pm1_deg_$held)
+let gain1_worst = min(gain1_worst, gain1_db_$held)
+let ugf1_worst = min(ugf1_worst, ugf1_mhz_$held)
 
 * STAGE 3
-* Differential voltage with common-mode current, then differential current with common-mode voltage.
-* The halves are symmetric, so each mode sees only its own injection. The currents are scaled so that
-* both injections move their nodes by similar amounts, because a small asymmetry (the first-stage
-* common-mode switch sits on one side) would otherwise let the larger one leak into the other mode.
 alter vpr3p acmag = 0.5
 alter vpr3n acmag = 0.5
 alter @vpr3n[acphase] = 180
@@ -474,6 +544,7 @@ ac dec 10 10k 1g
 let tv_dm = -(v(o3p)-v(o3n))/(v(r3p)-v(r3n))
 let inj_cm = (i(vpr3p)+i(vpr3n))/2
 let ti_cm = (100u-inj_cm)/inj_cm
+set dm_plot = $curplot
 alter vpr3p acmag = 1
 alter vpr3n acmag = 1
 alter @vpr3n[acphase] = 0
@@ -484,19 +555,44 @@ ac dec 10 10k 1g
 let tv_cm = -(v(o3p)+v(o3n))/(v(r3p)+v(r3n))
 let inj_dm = (i(vpr3p)-i(vpr3n))/2
 let ti_dm = (50u-inj_dm)/inj_dm
-let loop_db = db(tian(ac3.tv_dm, ti_dm))
-let loop_pm = 180 + 180/pi*cph(tian(ac3.tv_dm, ti_dm))
-let cm_loop_db = db(tian(tv_cm, ac3.ti_cm))
-let cm_loop_pm = 180 + 180/pi*cph(tian(tv_cm, ac3.ti_cm))
+let loop_db = db(tian({$dm_plot}.tv_dm, ti_dm))
+let loop_pm = 180 + 180/pi*cph(tian({$dm_plot}.tv_dm, ti_dm))
+let cm_loop_db = db(tian(tv_cm, {$dm_plot}.ti_cm))
+let cm_loop_pm = 180 + 180/pi*cph(tian(tv_cm, {$dm_plot}.ti_cm))
 meas ac gain3 find loop_db at=10k
 meas ac ugf3 when loop_db=0
 meas ac pm3 find loop_pm when loop_db=0
 meas ac cm_pm3 find cm_loop_pm when cm_loop_db=0
+set cm_plot = $curplot
 alter vpr3p acmag = 0
 alter vpr3n acmag = 0
 alter iin3p acmag = 0
 alter iin3n acmag = 0
 alter @iin3n[acphase] = 0
+setplot const
+let dm_index = ac_count + 1
+let ac_count = ac_count + 2
+set dm_op = op$&dm_index
+set cm_op = op$&ac_count
+let pm3_deg_$held = {$cm_plot}.pm3
+let cm_pm3_deg_$held = {$cm_plot}.cm_pm3
+let gain3_db_$held = {$cm_plot}.gain3
+let ugf3_mhz_$held = {$cm_plot}.ugf3/1e6
+let cm3_error_mv_$held = 1000*max(abs(({$dm_op}.v(r3p) + {$dm_op}.v(r3n))/2 - voc3_ran), abs(({$cm_op}.v(r3p) + {$cm_op}.v(r3n))/2 - voc3_ran))
+let residue3_error_mv_$held = 1000*max(abs({$dm_op}.v(r3p) - {$dm_op}.v(r3n) - residue_held), abs({$cm_op}.v(r3p) - {$cm_op}.v(r3n) - residue_held))
+print pm3_deg_$held cm_pm3_deg_$held gain3_db_$held ugf3_mhz_$held cm3_error_mv_$held residue3_error_mv_$held
+if cm3_error_mv_$held > 10
+  echo stage 3 operating point is off the run by more than 10 mV with $held held
+  quit 1
+end
+if residue3_error_mv_$held > 10
+  echo stage 3 residue is more than 10 mV off its target with $held held
+  quit 1
+end
+let pm3_worst = min(pm3_worst, pm3_deg_$held)
+let cm_pm3_worst = min(cm_pm3_worst, cm_pm3_deg_$held)
+let gain3_worst = min(gain3_worst, gain3_db_$held)
+let ugf3_worst = min(ugf3_worst, ugf3_mhz_$held)
 alter vsel_s1 dc = 0
 alter vsel_s3 dc = 0
 
@@ -506,13 +602,15 @@ alter vph2e_shape dc = 0
 alter vph1_shape dc = 1
 alter vph1e_shape dc = 1
 alter vsel_s2 dc = 1
+alter vv_s2_hi dc = $&hi_held
+alter vv_s2_lo dc = $&lo_held
+alter vv_s2_res dc = $&residue_held
 alter vsel_s8 dc = 1
+alter vv_s8_hi dc = $&hi_held
+alter vv_s8_lo dc = $&lo_held
+alter vv_s8_res dc = $&residue_held
 
 * STAGE 2
-* Differential voltage with common-mode current, then differential current with common-mode voltage.
-* The halves are symmetric, so each mode sees only its own injection. The currents are scaled so that
-* both injections move their nodes by similar amounts, because a small asymmetry (the first-stage
-* common-mode switch sits on one side) would otherwise let the larger one leak into the other mode.
 alter vpr2p acmag = 0.5
 alter vpr2n acmag = 0.5
 alter @vpr2n[acphase] = 180
@@ -522,6 +620,7 @@ ac dec 10 10k 1g
 let tv_dm = -(v(o2p)-v(o2n))/(v(r2p)-v(r2n))
 let inj_cm = (i(vpr2p)+i(vpr2n))/2
 let ti_cm = (100u-inj_cm)/inj_cm
+set dm_plot = $curplot
 alter vpr2p acmag = 1
 alter vpr2n acmag = 1
 alter @vpr2n[acphase] = 0
@@ -532,25 +631,46 @@ ac dec 10 10k 1g
 let tv_cm = -(v(o2p)+v(o2n))/(v(r2p)+v(r2n))
 let inj_dm = (i(vpr2p)-i(vpr2n))/2
 let ti_dm = (50u-inj_dm)/inj_dm
-let loop_db = db(tian(ac5.tv_dm, ti_dm))
-let loop_pm = 180 + 180/pi*cph(tian(ac5.tv_dm, ti_dm))
-let cm_loop_db = db(tian(tv_cm, ac5.ti_cm))
-let cm_loop_pm = 180 + 180/pi*cph(tian(tv_cm, ac5.ti_cm))
+let loop_db = db(tian({$dm_plot}.tv_dm, ti_dm))
+let loop_pm = 180 + 180/pi*cph(tian({$dm_plot}.tv_dm, ti_dm))
+let cm_loop_db = db(tian(tv_cm, {$dm_plot}.ti_cm))
+let cm_loop_pm = 180 + 180/pi*cph(tian(tv_cm, {$dm_plot}.ti_cm))
 meas ac gain2 find loop_db at=10k
 meas ac ugf2 when loop_db=0
 meas ac pm2 find loop_pm when loop_db=0
 meas ac cm_pm2 find cm_loop_pm when cm_loop_db=0
+set cm_plot = $curplot
 alter vpr2p acmag = 0
 alter vpr2n acmag = 0
 alter iin2p acmag = 0
 alter iin2n acmag = 0
 alter @iin2n[acphase] = 0
+setplot const
+let dm_index = ac_count + 1
+let ac_count = ac_count + 2
+set dm_op = op$&dm_index
+set cm_op = op$&ac_count
+let pm2_deg_$held = {$cm_plot}.pm2
+let cm_pm2_deg_$held = {$cm_plot}.cm_pm2
+let gain2_db_$held = {$cm_plot}.gain2
+let ugf2_mhz_$held = {$cm_plot}.ugf2/1e6
+let cm2_error_mv_$held = 1000*max(abs(({$dm_op}.v(r2p) + {$dm_op}.v(r2n))/2 - voc2_ran), abs(({$cm_op}.v(r2p) + {$cm_op}.v(r2n))/2 - voc2_ran))
+let residue2_error_mv_$held = 1000*max(abs({$dm_op}.v(r2p) - {$dm_op}.v(r2n) - residue_held), abs({$cm_op}.v(r2p) - {$cm_op}.v(r2n) - residue_held))
+print pm2_deg_$held cm_pm2_deg_$held gain2_db_$held ugf2_mhz_$held cm2_error_mv_$held residue2_error_mv_$held
+if cm2_error_mv_$held > 10
+  echo stage 2 operating point is off the run by more than 10 mV with $held held
+  quit 1
+end
+if residue2_error_mv_$held > 10
+  echo stage 2 residue is more than 10 mV off its target with $held held
+  quit 1
+end
+let pm2_worst = min(pm2_worst, pm2_deg_$held)
+let cm_pm2_worst = min(cm_pm2_worst, cm_pm2_deg_$held)
+let gain2_worst = min(gain2_worst, gain2_db_$held)
+let ugf2_worst = min(ugf2_worst, ugf2_mhz_$held)
 
 * STAGE 8
-* Differential voltage with common-mode current, then differential current with common-mode voltage.
-* The halves are symmetric, so each mode sees only its own injection. The currents are scaled so that
-* both injections move their nodes by similar amounts, because a small asymmetry (the first-stage
-* common-mode switch sits on one side) would otherwise let the larger one leak into the other mode.
 alter vpr8p acmag = 0.5
 alter vpr8n acmag = 0.5
 alter @vpr8n[acphase] = 180
@@ -560,6 +680,7 @@ ac dec 10 10k 1g
 let tv_dm = -(v(o8p)-v(o8n))/(v(r8p)-v(r8n))
 let inj_cm = (i(vpr8p)+i(vpr8n))/2
 let ti_cm = (100u-inj_cm)/inj_cm
+set dm_plot = $curplot
 alter vpr8p acmag = 1
 alter vpr8n acmag = 1
 alter @vpr8n[acphase] = 0
@@ -570,83 +691,69 @@ ac dec 10 10k 1g
 let tv_cm = -(v(o8p)+v(o8n))/(v(r8p)+v(r8n))
 let inj_dm = (i(vpr8p)-i(vpr8n))/2
 let ti_dm = (50u-inj_dm)/inj_dm
-let loop_db = db(tian(ac7.tv_dm, ti_dm))
-let loop_pm = 180 + 180/pi*cph(tian(ac7.tv_dm, ti_dm))
-let cm_loop_db = db(tian(tv_cm, ac7.ti_cm))
-let cm_loop_pm = 180 + 180/pi*cph(tian(tv_cm, ac7.ti_cm))
+let loop_db = db(tian({$dm_plot}.tv_dm, ti_dm))
+let loop_pm = 180 + 180/pi*cph(tian({$dm_plot}.tv_dm, ti_dm))
+let cm_loop_db = db(tian(tv_cm, {$dm_plot}.ti_cm))
+let cm_loop_pm = 180 + 180/pi*cph(tian(tv_cm, {$dm_plot}.ti_cm))
 meas ac gain8 find loop_db at=10k
 meas ac ugf8 when loop_db=0
 meas ac pm8 find loop_pm when loop_db=0
 meas ac cm_pm8 find cm_loop_pm when cm_loop_db=0
+set cm_plot = $curplot
 alter vpr8p acmag = 0
 alter vpr8n acmag = 0
 alter iin8p acmag = 0
 alter iin8n acmag = 0
 alter @iin8n[acphase] = 0
+setplot const
+let dm_index = ac_count + 1
+let ac_count = ac_count + 2
+set dm_op = op$&dm_index
+set cm_op = op$&ac_count
+let pm8_deg_$held = {$cm_plot}.pm8
+let cm_pm8_deg_$held = {$cm_plot}.cm_pm8
+let gain8_db_$held = {$cm_plot}.gain8
+let ugf8_mhz_$held = {$cm_plot}.ugf8/1e6
+let cm8_error_mv_$held = 1000*max(abs(({$dm_op}.v(r8p) + {$dm_op}.v(r8n))/2 - voc8_ran), abs(({$cm_op}.v(r8p) + {$cm_op}.v(r8n))/2 - voc8_ran))
+let residue8_error_mv_$held = 1000*max(abs({$dm_op}.v(r8p) - {$dm_op}.v(r8n) - residue_held), abs({$cm_op}.v(r8p) - {$cm_op}.v(r8n) - residue_held))
+print pm8_deg_$held cm_pm8_deg_$held gain8_db_$held ugf8_mhz_$held cm8_error_mv_$held residue8_error_mv_$held
+if cm8_error_mv_$held > 10
+  echo stage 8 operating point is off the run by more than 10 mV with $held held
+  quit 1
+end
+if residue8_error_mv_$held > 10
+  echo stage 8 residue is more than 10 mV off its target with $held held
+  quit 1
+end
+let pm8_worst = min(pm8_worst, pm8_deg_$held)
+let cm_pm8_worst = min(cm_pm8_worst, cm_pm8_deg_$held)
+let gain8_worst = min(gain8_worst, gain8_db_$held)
+let ugf8_worst = min(ugf8_worst, ugf8_mhz_$held)
 alter vsel_s2 dc = 0
 alter vsel_s8 dc = 0
+end
 
 * RESULTS
-* Stage 3 figures are the worse of stages 3 and 8, which share mdac3.
+* Each figure is the worst of the held cases, and stage 3's is the worse of stages 3 and 8, which share
+* mdac3.
 setplot const
-let voc1_op_v = (op1.v(r1p) + op1.v(r1n))/2
-let cm1_error_mv = 1000*max(abs(voc1_op_v - voc1_ran), abs((op2.v(r1p) + op2.v(r1n))/2 - voc1_ran))
-let voc2_op_v = (op5.v(r2p) + op5.v(r2n))/2
-let cm2_error_mv = 1000*max(abs(voc2_op_v - voc2_ran), abs((op6.v(r2p) + op6.v(r2n))/2 - voc2_ran))
-let voc3_op_v = (op3.v(r3p) + op3.v(r3n))/2
-let cm3_error_mv = 1000*max(abs(voc3_op_v - voc3_ran), abs((op4.v(r3p) + op4.v(r3n))/2 - voc3_ran))
-let voc8_op_v = (op7.v(r8p) + op7.v(r8n))/2
-let cm8_error_mv = 1000*max(abs(voc8_op_v - voc8_ran), abs((op8.v(r8p) + op8.v(r8n))/2 - voc8_ran))
-let pm1_v = ac2.pm1
-let pm3_v = ac4.pm3
-let pm2_v = ac6.pm2
-let pm8_v = ac8.pm8
-let cm_pm1_v = ac2.cm_pm1
-let cm_pm3_v = ac4.cm_pm3
-let cm_pm2_v = ac6.cm_pm2
-let cm_pm8_v = ac8.cm_pm8
-let gain1_v = ac2.gain1
-let gain3_v = ac4.gain3
-let gain2_v = ac6.gain2
-let gain8_v = ac8.gain8
-let ugf1_v = ac2.ugf1/1e6
-let ugf3_v = ac4.ugf3/1e6
-let ugf2_v = ac6.ugf2/1e6
-let ugf8_v = ac8.ugf8/1e6
-let pm1_deg = pm1_v
-let pm2_deg = pm2_v
-let pm3_deg = min(pm3_v, pm8_v)
-let cm_pm1_deg = cm_pm1_v
-let cm_pm2_deg = cm_pm2_v
-let cm_pm3_deg = min(cm_pm3_v, cm_pm8_v)
-let gain1_db = gain1_v
-let gain2_db = gain2_v
-let gain3_db = min(gain3_v, gain8_v)
-let ugf1_mhz = ugf1_v
-let ugf2_mhz = ugf2_v
-let ugf3_mhz = min(ugf3_v, ugf8_v)
+let pm1_deg = pm1_worst
+let pm2_deg = pm2_worst
+let pm3_deg = min(pm3_worst, pm8_worst)
+let cm_pm1_deg = cm_pm1_worst
+let cm_pm2_deg = cm_pm2_worst
+let cm_pm3_deg = min(cm_pm3_worst, cm_pm8_worst)
+let gain1_db = gain1_worst
+let gain2_db = gain2_worst
+let gain3_db = min(gain3_worst, gain8_worst)
+let ugf1_mhz = ugf1_worst
+let ugf2_mhz = ugf2_worst
+let ugf3_mhz = min(ugf3_worst, ugf8_worst)
+let pm8_v = pm8_worst
+let cm_pm8_v = cm_pm8_worst
 print pm1_deg pm2_deg pm3_deg cm_pm1_deg cm_pm2_deg cm_pm3_deg
 print gain1_db gain2_db gain3_db ugf1_mhz ugf2_mhz ugf3_mhz
-print pm8_v cm_pm8_v gain8_v ugf8_v
-print voc1_op_v voc2_op_v voc3_op_v voc8_op_v cm1_error_mv cm2_error_mv cm3_error_mv cm8_error_mv
-
-* An operating point whose output common mode is more than 10 mV off the run is not the circuit that
-* ran, so the deck stops with an error instead of printing margins for it.
-if cm1_error_mv > 10
-  echo stage 1 operating point is off the run by $&cm1_error_mv mV
-  quit 1
-end
-if cm2_error_mv > 10
-  echo stage 2 operating point is off the run by $&cm2_error_mv mV
-  quit 1
-end
-if cm3_error_mv > 10
-  echo stage 3 operating point is off the run by $&cm3_error_mv mV
-  quit 1
-end
-if cm8_error_mv > 10
-  echo stage 8 operating point is off the run by $&cm8_error_mv mV
-  quit 1
-end
+print pm8_v cm_pm8_v
+print vcmi_drift_mv
 .endc
 .end

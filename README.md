@@ -64,16 +64,19 @@ own block simulations at the same corner (doc/model.md). The last three rows jud
 | array.ratio_error_pct (mdac1_array alone) | at most 0.05% | 0.0057 | 0.0043 | 0.0046 | 0.0055 | extracted, signoff/mdac1.toml |
 | array.top_parasitic_ff (mdac1_array alone) | at most 20 fF | 6.81 | 6.84 | 6.77 | 6.81 | extracted, signoff/mdac1.toml |
 
-The converter converts a 32-point record at 15/32 of the clock after a 16-cycle pre-roll, with the correction
-logic in d_cosim, and every corner read a latency of 6 cycles. One LSB moves the SNDR of so short a record by
-about 1 dB. The transistor ENOB is noiseless, because ngspice's devices are silent in transient. The noise is an
-estimate from .noise of each OTA and from 2kT/C, which the error model adds to its SNDR (model.sndr_db and
-model.noise_total_uv above). The error model draws comparator offsets at the 20 mV sigma that the comparator row
-allows. The loop figures of stage 3 are the worse of stages 3 and 8, each held at the DAC code its clocked run
-leaves (-1 at every corner). The routed correction logic has 390 cells (6661 um2), and the flow's power report gives
-0.052 mW at the slow corner with its default activity, an estimate that comes on top of the 1.65 mW above.
-doc/crossed_corners.md holds the hand runs at six crossed corners, made on the schematic before any leaf was drawn.
-The long linearity runs and spectra of `make sweep` are in doc/sweep.md.
+The converter converts a 32-point record at 15/32 of the clock after a 16-cycle pre-roll, with the correction logic
+in d_cosim, and every corner read a latency of 6 cycles. One LSB moves the SNDR of so short a record by about 1 dB.
+The transistor ENOB is noiseless, because ngspice's devices are silent in transient. The noise is an estimate from
+.noise of each OTA and from 2kT/C, which the error model adds to its SNDR (model.sndr_db and model.noise_total_uv
+above). doc/model.md describes the estimate, and the model testbench prints it for each stage (noise_stage1_uv to
+noise_stage8_uv, and each MDAC's OTA noise as NAME_ota_noise_uv). The error model draws comparator offsets at the
+20 mV sigma that the comparator row allows. The loops testbench now holds each probed stage in five cases (DAC
+codes 0, -1 and +1 with no residue, and codes +1 and -1 with a full-scale residue of plus and minus Vref), and
+each loop figure is the worst of them. The table's loop figures are from the run on 6f56824, which held each stage
+at code 0 alone. Those of stage 3 are the worse of stages 3 and 8. The routed correction logic has 390 cells (6661 um2), and the flow's power
+report gives 0.052 mW at the slow corner with its default activity, an estimate that comes on top of the 1.65 mW
+above. doc/crossed_corners.md holds the hand runs at six crossed corners, made on the schematic before any leaf was
+drawn. The long linearity runs and spectra of `make sweep` are in doc/sweep.md.
 
 ## Run time
 
@@ -100,6 +103,10 @@ run folder's span in the run on 6f56824.
 The testbench spans add up to about 185 core-minutes with the faults and mdac1. The converter and stage1_gain run
 over their own shares, which signoff/pending lists. The run on c7aaa69 was a tenth slower in every testbench but
 stage1_gain, and sat at the budget, so the margin depends on the machine's speed on the day.
+
+The loops testbench with its five held cases a stage took 8.2 minutes at tt (on the shared eight-core machine),
+against 1.8 to 2.4 minutes for one case, so it adds about 24 core-minutes to the run, which the budget
+above does not hold.
 
 ## Use
 

@@ -378,6 +378,27 @@ mean-square error, about a third of the quantization noise (LSB^2/12), and moves
 tolerance comparison of doc/failures.md, 2 of 32 codes moved by one LSB between reltol=1e-3 and 2e-3 and the SNDR
 read 62.8 against 60.8 dB. Long records and linearity belong to the error model.
 
+The loops testbench holds each probed stage in amplification in five cases: DAC codes 0, -1 and +1 with no
+residue, and codes +1 and -1 with a residue of plus and minus Vref (0.6 V differential), where the low output sits
+near 0.25 V. The code is set on the comparator outputs, which the decode reads as a thermometer (code = hi + lo - 1).
+The summing-node ties split the two nodes by the output's error from its target, so the held OTA's own gain sets
+the residue (within 0.14 mV of full scale at tt). Each loop row takes the worst of the five cases, and every case is
+printed (pm1_deg_code0, pm1_deg_minus_fs and so on). vcmi_drift_mv is the spread of v(vcmi) read at the same
+instant of the clocked run's last three cycles.
+
+The clock generator testbench loads each phase with the gates that it drives in the converter and the wires inside
+the cells, counted from the cell netlists and, for stage 1, from the drawn leaves' extraction. The gate charge per
+um was taken from a transient of one 10/0.13 um device at tt with source and drain at 0.55 V: 1.34 fF/um for nmos
+and 1.07 fF/um for pmos. The loads are fixed capacitors, so they do not follow the corner (about 4% less at ss and
+4% more at ff). The amplification window is read from a phase's rise to its early phase's fall, for ph2 at 55% clk
+duty (stage 1's short phase) and for ph1 at 45%, and the shorter one is held to the 41.25 ns that the stage-1
+testbenches assume.
+
+The converter testbench judges start-up against each stage's final output common mode, the mean of its last 8
+cycles. Start-up is the first cycle from which every stage stays within 10 mV of it, so a common mode that still
+drifts or moves with the residue by more than the band does not count as settled. output_cm_mv is the largest
+distance of any stage's output common mode from vcm over the record, read at the end of each amplification phase.
+
 ## Figures
 
 | File | Shows | Made by | Blocks |

@@ -150,6 +150,14 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
   run whose phases started a cycle later left stage 8 at code 0 at ss_cold, and read pm 65.4 degrees there
   against 73.3 at code -1. The limit is 60 degrees, but the design target of 70 is not met at code 0, and the
   testbench does not cover that code (signoff/pending, loops_dac_code).
+- **Held code misnamed.** The decode and the correction logic read hi and lo as a thermometer, so the code is
+  hi + lo - 1. Every clocked run leaves hi low and lo high, which is code 0 with the bottom plates at vcm, not -1.
+  hi and lo both low is code -1, and both high is +1, a valid code. The notes above use the old names. The
+  testbench now holds each probed stage at codes 0, -1 and +1 with no residue and at +1 and -1 with plus and minus
+  full-scale residue, and prints the worst.
+- **Full-scale residue lost in a list.** ngspice's compose read "0.6 -0.6" as one difference, so the list of held
+  residues had four entries, the plus_fs case held no residue, and the last case stopped on its index. Negative
+  entries are now written in parentheses.
 
 ## Stage-1 testbenches
 
