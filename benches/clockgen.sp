@@ -20,19 +20,17 @@ rclk clk_source clk 50
 xdut clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 clockgen
 
 * STAGE LOADS
-* Each phase carries the gates that it drives in the converter (cells/levels/top.sp down through every
-* stage, the flash and stage 8's load), counted from the device sizes with the drawn stage-1 leaves read
-* from their extraction (make draw, then signoff extract for boot, cmfb and decode). The generator's own
-* devices are left out. Gate charge from 0 to 1.2 V with source and drain at 0.55 V, taken in tt from a
-* tran of one 10/0.13 um device: 1.34 fF/um for nmos and 1.07 fF/um for pmos (4% less at ss, 4% more at
-* ff). The comparator tails (l=0.15 um) count as 15/13 of their width. Wires inside the cells are the
-* cells' own estimates and the stage-1 leaves' extracted capacitance.
-cph1 ph1 0 401f $ nmos 263 um in 54 devices, pmos 6 um in 6, wires 41 fF
-cph1b ph1b 0 562f $ pmos 480 um in 56 devices, nmos 8 um in 4, wires 36 fF
+* Each phase carries the gates that it drives in the converter and the wires inside the cells, as counted
+* by benches/clock_loads.py from cells/levels/top.sp down, with the drawn stage-1 leaves read from their
+* extraction. The generator's own devices and wires are left out. Gate charge from 0 to 1.2 V with source
+* and drain at 0.55 V, from a tran of one 10/0.13 um device at tt: 1.34 fF/um for nmos and 1.07 fF/um
+* for pmos (4% less at ss, 4% more at ff). The comparator tails (l=0.15 um) count as 15/13 of their width.
+cph1 ph1 0 393f $ nmos 263 um in 54 devices, pmos 6 um in 6, wires 34 fF
+cph1b ph1b 0 560f $ pmos 480 um in 56 devices, nmos 8 um in 4, wires 36 fF
 cph1e ph1e 0 45f $ nmos 24 um in 10 top-plate switches, wires 12 fF
 cph1eb ph1eb 0 162f $ 11 comparators (nmos tails 66 um, pmos resets 22 um), top-plate pmos 24 um, wires 11 fF
-cph2 ph2 0 483f $ nmos 321 um in 54 devices, pmos 4 um in 4, wires 47 fF
-cph2b ph2b 0 687f $ pmos 604 um in 62 devices, wires 38 fF
+cph2 ph2 0 474f $ nmos 321 um in 54 devices, pmos 4 um in 4, wires 39 fF
+cph2b ph2b 0 685f $ pmos 604 um in 62 devices, wires 38 fF
 cph2e ph2e 0 13f $ nmos 10 um in 8 top-plate switches
 cph2eb ph2eb 0 102f $ 8 comparators (nmos tails 48 um, pmos resets 16 um), top-plate pmos 10 um
 
