@@ -1,6 +1,5 @@
 import re
 import sys
-from collections import defaultdict
 from pathlib import Path
 
 PHASES = ["ph1", "ph1b", "ph1e", "ph1eb", "ph2", "ph2b", "ph2e", "ph2eb"]
