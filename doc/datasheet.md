@@ -398,6 +398,8 @@ The converter testbench judges start-up against each stage's final output common
 cycles. Start-up is the first cycle from which every stage stays within 10 mV of it, so a common mode that still
 drifts or moves with the residue by more than the band does not count as settled. output_cm_mv is the largest
 distance of any stage's output common mode from vcm over the record, read at the end of each amplification phase.
+The tolerance comparison was repeated at ss_cold and ff against reltol=5e-4 on the circuits of f645ef7, and 2 of
+the 32 codes moved by one LSB at each corner (doc/failures.md).
 
 ## Figures
 

@@ -94,6 +94,19 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
   three codes of the record were 1.8 to 2.1 LSB off a fitted sine against under 1.4 for the rest, and ENOB read
   8.46 bit. The start-up figure, taken from the common-mode bands, does not see that tail. The pre-roll stays at
   16 cycles, and the converter stays over its share (signoff/pending, cpu_budget).
+- **Start-up that could not fail.** Judged against the band that each common mode spans over the second half of
+  the same run, a drift or a swing with the residue counted as settled. Start-up is again judged against one
+  final value, the mean of the last 8 cycles, with the 10 mV band, and a test with a drift of half a millivolt a
+  cycle now fails it (tests/test_converter.py). On the circuits of f645ef7 the stage-1 common mode at ss_cold
+  moves over 0.502 to 0.555 V through the record, so start-up reads 48 cycles (the whole run), the testbench
+  stops on its pre-roll check, and the figure waits for the output reset (signoff/pending). At ff it reads 4.
+- **Tolerance at ss_cold and ff.** On the circuits of f645ef7 the testbench's deck was run at its own reltol=2e-3
+  and, from a scratch copy that differed only in reltol, at 5e-4, on the testbench's own tone and record. At
+  ss_cold 2 of the 32 record codes differed, each by one LSB (cycles 28 and 32), and ENOB read 9.312 bit at 2e-3
+  against 9.282 at 5e-4. At ff 2 of 32 differed by one LSB, one up and one down (cycles 33 and 45), and ENOB read
+  9.781 against 9.856. No run needed the second tolerance. The runs took 26.6 (ss_cold) and 25.6 minutes (ff) at
+  2e-3 and 33.5 and 31.9 minutes at 5e-4, with other runs sharing the machine. As at tt, 2e-3 keeps every code
+  within one LSB and the record's ENOB within 0.08 bit.
 
 ## Comparator, input-switch and clock testbenches
 
@@ -155,6 +168,10 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
   hi and lo both low is code -1, and both high is +1, a valid code. The notes above use the old names. The
   testbench now holds each probed stage at codes 0, -1 and +1 with no residue and at +1 and -1 with plus and minus
   full-scale residue, and prints the worst.
+- **Codes away from 0.** With the bottom plates on refp and refn (code -1 or +1) and no residue, mdac3's margin at
+  ss_cold is 62.3 degrees (stage 3) against 73.3 at code 0, and at minus full scale every stage loses 3 to 11
+  degrees at ff (pm1 68.1). The 60 degree limit holds at every corner, but the 70 degree design target does not
+  (signoff/pending, loops_dac_code).
 - **Full-scale residue lost in a list.** ngspice's compose read "0.6 -0.6" as one difference, so the list of held
   residues had four entries, the plus_fs case held no residue, and the last case stopped on its index. Negative
   entries are now written in parentheses.
