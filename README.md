@@ -71,12 +71,15 @@ The transistor ENOB is noiseless, because ngspice's devices are silent in transi
 above). doc/model.md describes the estimate, and the model testbench prints it for each stage (noise_stage1_uv to
 noise_stage8_uv, and each MDAC's OTA noise as NAME_ota_noise_uv). The error model draws comparator offsets at the
 20 mV sigma that the comparator row allows. The loops testbench now holds each probed stage in five cases (DAC
-codes 0, -1 and +1 with no residue, and codes +1 and -1 with a full-scale residue of plus and minus Vref), and
-each loop figure is the worst of them. The table's loop figures are from the run on 6f56824, which held each stage
-at code 0 alone. Those of stage 3 are the worse of stages 3 and 8. The routed correction logic has 390 cells (6661 um2), and the flow's power
-report gives 0.052 mW at the slow corner with its default activity, an estimate that comes on top of the 1.65 mW
-above. doc/crossed_corners.md holds the hand runs at six crossed corners, made on the schematic before any leaf was
-drawn. The long linearity runs and spectra of `make sweep` are in doc/sweep.md.
+codes 0, -1 and +1 with no residue, and codes +1 and -1 with a full-scale residue of plus and minus Vref), and each
+loop figure is the worst of them. The table's loop figures are from the run on 6f56824, which held each stage at
+code 0 alone. Those of stage 3 are the worse of stages 3 and 8. Start-up is now judged against each stage's final
+common mode (doc/datasheet.md), and on the circuits of f645ef7 it reads 48 cycles at ss_cold, where the stage-1
+common mode moves with the residue. The table's start-up figures are from the earlier measure. The routed
+correction logic has 390 cells (6661 um2), and the flow's power report gives 0.052 mW at the slow corner with its
+default activity, an estimate that comes on top of the 1.65 mW above. doc/crossed_corners.md holds the hand runs at
+six crossed corners, made on the schematic before any leaf was drawn. The long linearity runs and spectra of `make
+sweep` are in doc/sweep.md.
 
 ## Run time
 
@@ -114,6 +117,9 @@ above does not hold.
 make typ      # the whole converter on transistors at tt: codes and ENOB
 make check    # pytest, then signoff run signoff/bedra.toml
 ```
+
+Both make the Python environment in .venv from requirements.txt when it is missing (numpy, scipy, matplotlib and
+pytest, from the package registry).
 
 `make corners` runs the converter at every corner with the fixed-seed mismatch runs of stage 1 and the
 comparator, and prints the table. `make layout` draws the seven leaves of mdac1 (the OTA transistors, the OTA's

@@ -100,6 +100,11 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
   cycle now fails it (tests/test_converter.py). On the circuits of f645ef7 the stage-1 common mode at ss_cold
   moves over 0.502 to 0.555 V through the record, so start-up reads 48 cycles (the whole run), the testbench
   stops on its pre-roll check, and the figure waits for the output reset (signoff/pending). At ff it reads 4.
+- **Output common mode away from vcm.** The new output_cm_mv figure reads 16.3, 12.1, 47.3 and 24.6 mV at tt, ss,
+  ss_cold and ff on the circuits of f645ef7, always on stage 1 (stages 2 to 8 stay within 15 mV). At ss_cold the
+  stage-1 common mode moves with the residue. At ff it does not move (0.526 to 0.528 V over the record) but sits
+  23 to 25 mV below vcm, so the 20 mV row is missed there by an offset of stage 1's common-mode loop, which a reset
+  of the outputs while sampling need not remove (signoff/pending).
 - **Tolerance at ss_cold and ff.** On the circuits of f645ef7 the testbench's deck was run at its own reltol=2e-3
   and, from a scratch copy that differed only in reltol, at 5e-4, on the testbench's own tone and record. At
   ss_cold 2 of the 32 record codes differed, each by one LSB (cycles 28 and 32), and ENOB read 9.312 bit at 2e-3
