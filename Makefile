@@ -38,23 +38,24 @@ crossed: rtl draw
 	    $(SIGNOFF) sim benches/crossed.toml $$bench --corner $$corner --samples 0 -j 1 --out build/crossed/$$bench.$$corner || status=1; done; \
 	done; exit $$status
 
-# DRAWN LEAVES OF MDAC1
-# The testbenches read the extractions of the leaves with multi-finger transistors with their fingers merged.
-FINGERED := mdac1_amp mdac1_switch
+# DRAWN MDAC1
+# The testbenches read the extractions with multi-finger transistors with their fingers merged: mdac1 whole,
+# and the OTA and switch leaves where a testbench holds the OTA apart from the rest (loops, model).
+FINGERED := mdac1 mdac1_amp mdac1_switch
+LEAVES := mdac1_array mdac1_boot mdac1_cmfb mdac1_comp mdac1_decode
 
 draw:
 	bash layout/draw.sh
-	$(SIGNOFF) extract signoff/mdac1.toml $(FINGERED)
+	$(SIGNOFF) extract -D mdac1_netlist= signoff/mdac1.toml $(FINGERED) $(LEAVES)
 	for cell in $(FINGERED); do \
 	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; done
 
 layout: draw
 	$(SIGNOFF) run signoff/mdac1.toml --only drc,lvs,pex
 
-# doc/mdac1_layout.png is generated here, with the leaves in three rows.
+# doc/mdac1_layout.png is generated here.
 picture: draw
-	klayout -b -r layout/snapshot.py -rd gds_folder=build/layout -rd picture=doc/mdac1_layout.png -rd width=1200 -rd height=480 \
-	  -rd "cells=mdac1_amp,mdac1_comp;mdac1_array,mdac1_switch;mdac1_boot,mdac1_cmfb,mdac1_decode"
+	klayout -b -r layout/snapshot.py -rd gds=build/layout/mdac1.gds -rd picture=doc/mdac1_layout.png -rd width=1200 -rd height=990
 
 # SIGN-OFF
 test:

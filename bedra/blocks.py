@@ -121,6 +121,10 @@ def stage_gain(folder, cell, root, header, netlist):
 # Loads in amplification: the next stage's Cs and Cf, its comparators and the output wires.
 LOADS_F = {"mdac1": 530e-15, "mdac2": 280e-15, "mdac3": 280e-15}
 SUMMING_F = 20e-15
+# mdac1 is extracted whole, so its OTA alone is taken from the leaves' own extractions (make draw), joined as in
+# benches/mdac1_apart.sp.
+OTA_APART = [f"build/extracted/{leaf}.spice" for leaf in ["mdac1_amp.merged", "mdac1_comp", "mdac1_boot", "mdac1_switch.merged",
+                                                         "mdac1_array", "mdac1_decode", "mdac1_cmfb"]] + ["benches/mdac1_apart.sp"]
 
 
 def noise_deck(cell, root, header, netlist):
@@ -135,7 +139,7 @@ def noise_deck(cell, root, header, netlist):
         f"Bedra {cell} OTA noise in amplification",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        f'.include "{root}/cells/levels/mdac1.sp"',
+        *[f'.include "{root}/{path}"' for path in OTA_APART],
         "xbias ibias vbp vbpc vbnc vbn vcmi vdd 0 bias",
         "vvdd vdd 0 {vdd}",
         "vibias ibias_source 0 {vdd}",

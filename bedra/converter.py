@@ -23,7 +23,7 @@ STAGES = 8
 # A run that stops with "timestep too small" is made again once at the second tolerance. At ff the run stopped in
 # cycle 23 at 2e-3 and during the supply ramp at 1e-3, each time with no step down to 1e-20 s converging.
 RELTOLS = (2e-3, 1.5e-3)
-LEVELS = ["cells/levels/mdac1.sp", "cells/levels/stage1.sp", "cells/levels/stage2.sp", "cells/levels/stage3.sp", "cells/levels/flash.sp", "cells/levels/dummy.sp",
+LEVELS = ["cells/levels/stage1.sp", "cells/levels/stage2.sp", "cells/levels/stage3.sp", "cells/levels/flash.sp", "cells/levels/dummy.sp",
           "cells/levels/top.sp", "benches/cosim/correction_cosim.sp"]
 COSIM = "build/rtl/bedra_correction.vvp"
 REFERENCES = {"refp": 0.85, "refn": 0.25, "vcm": 0.55}

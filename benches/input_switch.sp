@@ -1,5 +1,4 @@
 Bedra stage-1 input network, tracking distortion of a near-Nyquist tone
-.include ../cells/levels/mdac1.sp
 .include ../cells/levels/stage1.sp
 .include ../cells/levels/dummy.sp
 
@@ -59,8 +58,8 @@ rinn inn_source vinn 50
 * At tt the figure at reltol=1e-3 is within 0.3 dB of that at 1e-4, in a third of the run time.
 .option reltol=1e-3
 
-.save v(ph1e) v(xs1.xmdac.sump) v(xs1.xmdac.sumn) v(xs1.xmdac.xnet.bsp) v(xs1.xmdac.xnet.bsn)
-+ v(xs1.xmdac.xnet.bfp) v(xs1.xmdac.xnet.bfn)
+.save v(ph1e) v(xs1.xmdac.sump) v(xs1.xmdac.sumn) v(xs1.xmdac.bsp) v(xs1.xmdac.bsn)
++ v(xs1.xmdac.bfp) v(xs1.xmdac.bfn)
 
 .control
 tran 1n 3.2u 0 2n
@@ -71,8 +70,8 @@ let half = vecmax(v(ph1e)) / 2
 * The top plates open as ph1e falls, and from then on the charge on Cs and Cf is the sample. Each is
 * read as the differential voltage across Cs and Cf at that edge, so the tracking error of the
 * switches, their bootstrap drivers and the source takes part.
-let across_p = v(xs1.xmdac.xnet.bsp) + v(xs1.xmdac.xnet.bfp) - 2 * v(xs1.xmdac.sump)
-let across_n = v(xs1.xmdac.xnet.bsn) + v(xs1.xmdac.xnet.bfn) - 2 * v(xs1.xmdac.sumn)
+let across_p = v(xs1.xmdac.bsp) + v(xs1.xmdac.bfp) - 2 * v(xs1.xmdac.sump)
+let across_n = v(xs1.xmdac.bsn) + v(xs1.xmdac.bfn) - 2 * v(xs1.xmdac.sumn)
 let across = (across_p - across_n) / 2
 meas tran first_edge when v(ph1e)=$&half fall=1 td=900n
 let held = vector(23)

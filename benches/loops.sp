@@ -4,8 +4,17 @@ Bedra OTA loop gains, stages 1, 2, 3 and 8 held in amplification after a clocked
 .include ../cells/levels/dummy.sp
 
 * The probed stages use the OTA and network subcircuits of mdac1 and mdac2 directly, so both are read
-* here. mdac2 is a cell, and sign-off drops its top subcircuit and keeps the parts.
-.include ../cells/levels/mdac1.sp
+* here. mdac2 is a cell, and sign-off drops its top subcircuit and keeps the parts. The drawn mdac1 is
+* extracted whole, with no OTA to take apart, so stage 1 here is its leaves' own extractions from make draw,
+* joined with the estimated wire loads of benches/mdac1_apart.sp and without the drawn wiring's coupling.
+.include ../build/extracted/mdac1_amp.merged.spice
+.include ../build/extracted/mdac1_comp.spice
+.include ../build/extracted/mdac1_boot.spice
+.include ../build/extracted/mdac1_switch.merged.spice
+.include ../build/extracted/mdac1_array.spice
+.include ../build/extracted/mdac1_decode.spice
+.include ../build/extracted/mdac1_cmfb.spice
+.include ../benches/mdac1_apart.sp
 .include ../cells/mdac2.sp
 
 * PROBED STAGES

@@ -1,5 +1,4 @@
 Bedra stage-1 interstage gain in the middle region and near both ends of the range
-.include ../cells/levels/mdac1.sp
 .include ../cells/levels/stage1.sp
 .include ../cells/levels/stage2_load.sp
 

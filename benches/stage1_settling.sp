@@ -1,5 +1,4 @@
 Bedra stage-1 residue settling, full-scale negative then full-scale positive
-.include ../cells/levels/mdac1.sp
 .include ../cells/levels/stage1.sp
 .include ../cells/levels/stage2.sp
 

@@ -40,6 +40,9 @@ def merge(lines):
         sizes = {key: number(value) for key, value in SIZE.findall(sizes)}
         if set(sizes) < {"w", "l", "ad", "as", "pd", "ps"}:
             raise NetlistError(f"{name} lacks a size: {line!r}")
+        # A netlist merged before would come out with one finger a device.
+        if "ng" in sizes:
+            raise NetlistError(f"{name} has its fingers counted already: {line!r}")
         key = (model, sizes["l"], gate, bulk, frozenset((drain, source)))
         if key not in devices:
             devices[key] = {"name": name, "drain": drain, "source": source, "w": 0.0, "ng": 0,

@@ -33,6 +33,12 @@ def test_passives_are_kept():
     assert lines[1] in merged and lines[2] in merged
 
 
+def test_merged_netlist_fails():
+    lines = HEAD + ["X0 a b c vss sg13_lv_nmos w=3u l=0.5u ng=2 ad=8p as=8p pd=10u ps=10u pre_layout=0"] + TAIL
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.merge(lines)
+
+
 @pytest.mark.parametrize("line", ["X0 a b c vss sg13_lv_nmos w=1u", "X0 a b sg13_lv_nmos w=1u l=1u", "X0 a b c vss sg13_lv_nmos ad=1q pd=1u as=1p ps=1u w=1u l=1u"])
 def test_garbled_devices_fail(line):
     with pytest.raises(merge_fingers.NetlistError):
