@@ -343,6 +343,14 @@ In signoff/mdac1.toml the drawn stage-1 leaves are DRC and LVS clean. The drawn 
 0.678 mS (at least 0.45 mS), and the drawn array's Cf against Cs is within 0.0057% with 6.8 fF of summing-node
 wiring (extracted).
 
+mdac1 drawn whole is DRC and LVS clean in the same configuration (`signoff run signoff/mdac1.toml` on the working
+tree of this change, SIGNOFF PASS). It measures 374 by 308 um (114,982 um2), and its extraction holds 2645 fF of
+wiring capacitance, about 900 fF of it in the wires between the leaves. Half the difference of its two DAC steps
+at a mid-scale input is 0.004 to 0.009 mV at the residue over the four corners (at most 0.47 mV, extracted). The
+extraction puts no capacitance between either summing node and any DAC select, ph_s or ph_sb, and less than
+0.01 fF from ph_a and ph_ab. ph_se and ph_seb, the gates of the top-plate switches inside the switch leaf, couple
+0.25 to 0.32 fF each.
+
 ## Notes on method
 
 Every testbench of signoff/bedra.toml starts from a supply ramp. vdd, the references and ibias rise together over
@@ -359,11 +367,12 @@ are read only after the common-mode loops have settled.
   network in stage1_gain and input_switch), and stage 8 drives the flash and a dummy mdac3 input network.
 - Wires that are not drawn are estimated at 0.1 fF per um of route. Each is an ideal capacitor named cw_ with the
   route length beside it, and it leaves a cell when the cell is drawn.
-- The seven drawn leaves of mdac1 (OTA transistors, OTA capacitors and resistors, the Cs and Cf array, the
-  bootstrap, the signal switches, the output common-mode network and the DAC decode) are simulated as their C-only
-  extraction from Magic, with the fingers of each transistor merged into one instance. The wires between the leaves
-  keep estimated loads in cells/levels/mdac1.sp. Every other block is a schematic with junction areas from the kit's
-  device subcircuits.
+- mdac1 is drawn whole (layout/mdac1.tcl places its seven leaves and draws the wires between them) and is
+  simulated as its C-only extraction from Magic, coupling between nets included, with the fingers of each
+  transistor merged into one instance. loops and the model's OTA noise deck hold the stage-1 OTA apart from its
+  network, and there stage 1 is the leaves' own extractions joined with estimated wire loads
+  (benches/mdac1_apart.sp). Every other block is a schematic with junction areas from the kit's device
+  subcircuits.
 - Mismatch runs use the kit's mismatch models with fixed seeds.
 
 ngspice's devices are silent in a transient, so the transistor ENOB is noiseless. It holds quantization, distortion
@@ -385,4 +394,4 @@ read 62.8 against 60.8 dB. Long records and linearity belong to the error model.
 | doc/spectrum_tt.png | output spectrum of the converter's 32-point record at tt, in dBFS, with the SNDR in its title | `signoff sim signoff/bedra.toml converter --corner tt --out build/plots/converter` on commit 422b20e, then `.venv/bin/python doc/plots.py spectrum build/plots/converter/spec/converter/tt/codes.txt doc/spectrum_tt.png` | schematic, stage-1 leaves extracted |
 | doc/settling_tt.png | stage-1 residue in the stretched amplification phase at tt, and its error against the 0.05% band with the 40 ns mark | `signoff sim signoff/bedra.toml stage1_settling --corner tt --out build/plots/settling` on commit 422b20e, its deck rerun by `.venv/bin/python doc/plots.py settling build/plots/settling doc/settling_tt.png` with one added wrdata line | schematic, stage-1 leaves extracted |
 | doc/model_dnl_inl.png | DNL and INL of the worst of 40 mismatch cases from the error model at tt | `signoff sim signoff/bedra.toml model --corner tt --out build/plots/model` on commit 6fcd70b, then `.venv/bin/python -m bedra.model build/plots/model/spec/model/tt/model_params.json --plot doc/model_dnl_inl.png` (`make plots`) | model |
-| doc/mdac1_layout.png | the seven drawn leaves of mdac1 at one scale | `make picture` | layout |
+| doc/mdac1_layout.png | the stage-1 MDAC drawn whole, every level shown | `make picture` | layout |

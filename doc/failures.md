@@ -247,6 +247,17 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
   ended with `sys.exit` on failure, which KLayout's batch mode turns into exit status 0, so it raises instead.
 - **A procedure named switch.** A layout procedure named `switch` would replace Tcl's own `switch` command, which
   the kit's generators use. The wide-device procedure of layout/switch.tcl is named `wide`.
+- **Bus ends read from one strip.** layout/mdac1.tcl first took a leaf's bus as the widest metal4 rectangle of the
+  .mag under its label. Magic stores a via as a contact tile of its own, so the bus came apart into short strips,
+  the right-end drops of the switches' n buses landed 0.1 um past the bus, and KLayout reported V4.c1 five times.
+  The script now joins the metal4, via3 and via4 pieces across the label's band.
+- **Two vias side by side.** The voutn drop of the common-mode network sat 0.1 um from the leaf's own via4 on the
+  same bus, and the two cuts merged into one 0.29 um via (V4.a). Both outputs now drop on that via and its mirror.
+- **Fingers merged twice.** Once signoff/mdac1.toml named mdac1's merged netlist in `extracted`, `signoff extract`
+  handed that netlist back instead of Magic's, and merging it again gave every transistor ng=1. The mdac1 row then
+  read 3.4 to 13.5 mV over the corners (at tt all three residues within 33 mV of zero), against 0.004 to
+  0.009 mV. make draw now extracts with mdac1_netlist empty, which gives Magic's netlist, and layout/merge_fingers.py refuses
+  a netlist whose devices already count their fingers.
 
 ## Error model and its testbench
 
