@@ -8,7 +8,7 @@ source [file join [file dirname [info script]] paint.tcl]
 # Size, ports and metal4 buses of each drawn leaf are read from its .mag here, so that the level follows the
 # leaves as they are redrawn. Only labels that are ports count.
 proc read_leaf {leaf} {
-    global bbox pins layer_of buses
+    global bbox pins layer_of buses plate_via
     load $leaf
     box values 0 0 0 0
     select top cell
@@ -25,6 +25,9 @@ proc read_leaf {leaf} {
         set words [split $line]
         if {[lindex $words 0] eq "rect" && $section in {metal4 via3 via4}} {
             dict lappend raw metal4 [lrange $words 1 4]
+            if {$section eq "via4"} {
+                dict lappend raw via4 [lrange $words 1 4]
+            }
         } elseif {[lindex $words 0] in {rlabel flabel}} {
             set previous $line
         } elseif {[lindex $words 0] eq "port" && $previous ne ""} {
@@ -73,6 +76,18 @@ proc read_leaf {leaf} {
                 }
             }
             set buses($leaf,$name) [list $from $to]
+
+            # A bus that already rises to a plate through Via4 is left at that via, because a second cut
+            # beside it would merge with it.
+            if {[dict exists $raw via4]} {
+                foreach rect [dict get $raw via4] {
+                    lassign [lmap value $rect {expr {$value * $scale}}] a b c d
+                    set middle [expr {($a + $c) / 2.0}]
+                    if {$b < $y2 && $d > $y1 && $from <= $middle && $middle <= $to} {
+                        set plate_via($leaf,$name) $middle
+                    }
+                }
+            }
         }
     }
 }
@@ -134,7 +149,8 @@ set channel_rows(c3) {vss {sump sumn} vss}
 set channel_rows(c4) {vss vdd vbpc vbnc ph_s ph_sb ld {o1p o1n} {voutp voutn} vbp cmfb}
 set channel_rows(c5) {vss vdd vcm ph_a ph_ab ph_s ph_sb vbp cmfb {voutp voutn}}
 
-# Height of a channel: room for the pads of the drops that change layer under the leaf above.
+# Tracks of a channel, then room for the pads of the drops that change layer under the leaf above. Returns
+# the channel's top.
 proc channel {name bottom} {
     global channel_rows pitch track_y
     set y [expr {$bottom + 0.8}]
@@ -221,16 +237,14 @@ set reach(cmfb) c5
 
 # Where along a bus the drop is taken, in the leaf's own x. By default at the label, the bus's left end. The
 # n half of the switches takes its buses' right ends, on the last riser, and the n input of the OTA the mirror
-# of the p input, so that both halves' drops are mirror images. The outputs of the common-mode network drop
-# on the via of voutn's capacitor and its mirror, because a second via beside it would merge with it. vbp
-# drops clear of the metal5 tab of the refresh capacitor above its label.
+# of the p input, so that both halves' drops are mirror images. vbp drops clear of the metal5 tab of the
+# refresh capacitor above its label in the common-mode network, and the OTA capacitors' ground 4 um clear of
+# ld, which leaves at the same x.
 foreach port {vinn gn bsn bfn sumn voutn} {
     set along(switch,$port) [expr {[lindex $buses(mdac1_switch,$port) 1] - 0.3}]
 }
 set along(amp,inp) [expr {2 * [bus_middle mdac1_amp inn] - [lindex $layer_of(mdac1_amp,inn) 1]}]
 set along(cmfb,vbp) 3.0
-set along(cmfb,voutp) -6.28
-set along(cmfb,voutn) 6.28
 set along(comp,vss) 4.0
 
 # DRAWING
@@ -263,11 +277,13 @@ proc top_stack {net x y} {
 # coming up from below. Metal6 pins leave in TopMetal2, over the dummy ring of the array and the capacitors
 # of the OTA.
 proc drop {instance port net channel} {
-    global placed layer_of buses along track_y drops
+    global placed layer_of buses along plate_via track_y drops
     set leaf [lindex $placed($instance) 0]
     lassign $layer_of($leaf,$port) layer x y
     if {[info exists along($instance,$port)]} {
         set x $along($instance,$port)
+    } elseif {[info exists plate_via($leaf,$port)]} {
+        set x $plate_via($leaf,$port)
     }
     set x [map_x $instance $x]
     set y [map_y $instance $y]
