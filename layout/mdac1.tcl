@@ -139,15 +139,17 @@ proc bus_middle {leaf net} {
 
 # CHANNELS
 # Tracks are metal4, 0.5 um wide on a 1.2 um pitch, listed from the bottom. Nets on one line share a track
-# row, the p net left of the centre line and the n net right of it.
+# row, the p net left of the centre line and the n net right of it. Supply tracks lie between the clocks and
+# the references and bias lines, and vss between vbp and cmfb and everything else: a clock beside vbp kicks it
+# just as the refresh capacitors of the common-mode network sample it.
 set pitch 1.2
 set channel_rows(c0) {vbn hi lo hi_ready lo_ready}
-set channel_rows(c1) {vss vdd ph_a sp sp_b sn sn_b sz sz_b ph_ab ph_se ph_seb ph_s ph_sb refp refn vcm vcmi
+set channel_rows(c1) {vss vdd ph_a sp sp_b sn sn_b sz sz_b ph_ab ph_se ph_seb ph_s ph_sb vss refp refn vcm vcmi
     {vinp vinn} {gp gn} {voutp voutn}}
 set channel_rows(c2) {vss {bsp bsn} {bfp bfn} vss {sump sumn} vss}
 set channel_rows(c3) {vss {sump sumn} vss}
-set channel_rows(c4) {vss vdd vbpc vbnc ph_s ph_sb ld {o1p o1n} {voutp voutn} vbp cmfb}
-set channel_rows(c5) {vss vdd vcm ph_a ph_ab ph_s ph_sb vbp cmfb {voutp voutn}}
+set channel_rows(c4) {vss vbpc vbnc vdd ph_s ph_sb vss ld {o1p o1n} {voutp voutn} vss vbp vss cmfb}
+set channel_rows(c5) {vss vbp vss cmfb vss vcm ph_a ph_ab ph_s ph_sb vdd {voutp voutn}}
 
 # Tracks of a channel, then room for the pads of the drops that change layer under the leaf above. Returns
 # the channel's top.
