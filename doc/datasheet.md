@@ -344,9 +344,9 @@ In signoff/mdac1.toml the drawn stage-1 leaves are DRC and LVS clean. The drawn 
 wiring (extracted).
 
 mdac1 drawn whole is DRC and LVS clean in the same configuration (`signoff run signoff/mdac1.toml` on the working
-tree of this change, SIGNOFF PASS). It measures 374 by 308 um (114,982 um2), and its extraction holds 2645 fF of
-wiring capacitance, about 900 fF of it in the wires between the leaves. Half the difference of its two DAC steps
-at a mid-scale input is 0.004 to 0.009 mV at the residue over the four corners (at most 0.47 mV, extracted). The
+tree of this change, SIGNOFF PASS). It measures 374 by 315 um (117,673 um2), and its extraction holds 2746 fF of
+wiring capacitance, about 1000 fF of it in the wires between the leaves. Half the difference of its two DAC steps
+at a mid-scale input is 0.0008 to 0.015 mV at the residue over the four corners (at most 0.47 mV, extracted). The
 extraction puts no capacitance between either summing node and any DAC select, ph_s or ph_sb, and less than
 0.01 fF from ph_a and ph_ab. ph_se and ph_seb, the gates of the top-plate switches inside the switch leaf, couple
 0.25 to 0.32 fF each.

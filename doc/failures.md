@@ -258,6 +258,11 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
   read 3.4 to 13.5 mV over the corners (at tt all three residues within 33 mV of zero), against 0.004 to
   0.009 mV. make draw now extracts with mdac1_netlist empty, which gives Magic's netlist, and layout/merge_fingers.py refuses
   a netlist whose devices already count their fingers.
+- **Clock track beside vbp.** In the first channel order of layout/mdac1.tcl the ph_sb track ran beside the vbp
+  track (6.6 fF between them), and the stage-1 output common mode in stage1_gain at tt read 0.600 to 0.606 V
+  against 0.536 to 0.543 V with the leaves alone. Removing the 17 fF between cmfb and vbp from the extraction
+  moved it by 1 mV. With vss tracks between vbp, cmfb and the clocks (0.37 fF from ph_sb) it reads 0.537 to
+  0.542 V.
 
 ## Error model and its testbench
 
