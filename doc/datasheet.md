@@ -343,8 +343,8 @@ In signoff/mdac1.toml the drawn stage-1 leaves are DRC and LVS clean. The drawn 
 0.678 mS (at least 0.45 mS), and the drawn array's Cf against Cs is within 0.0057% with 6.8 fF of summing-node
 wiring (extracted).
 
-mdac1 drawn whole is DRC and LVS clean in the same configuration (`signoff run signoff/mdac1.toml` on the working
-tree of this change, SIGNOFF PASS). It measures 374 by 315 um (117,673 um2), and its extraction holds 2746 fF of
+mdac1 drawn whole is DRC and LVS clean in the same configuration (`signoff run signoff/mdac1.toml` at ee29bee,
+SIGNOFF PASS). It measures 374 by 315 um (117,673 um2), and its extraction holds 2746 fF of
 wiring capacitance, about 1000 fF of it in the wires between the leaves. Half the difference of its two DAC steps
 at a mid-scale input is 0.0008 to 0.015 mV at the residue over the four corners (at most 0.47 mV, extracted). The
 extraction puts no capacitance between either summing node and any DAC select, ph_s or ph_sb, and less than
