@@ -263,6 +263,11 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
   against 0.536 to 0.543 V with the leaves alone. Removing the 17 fF between cmfb and vbp from the extraction
   moved it by 1 mV. With vss tracks between vbp, cmfb and the clocks (0.37 fF from ph_sb) it reads 0.537 to
   0.542 V.
+- **Array fault under the merged extraction.** With mdac1 simulated from its merged extraction, the array fault
+  of signoff/bedra.toml built by `bash layout/draw.sh array` left that netlist as it was, and a trial row on the
+  mdac1 testbench's DAC step did not move under the patch. Built by make draw instead, it stops, because
+  `signoff extract` refuses the patched array (area 250.07 against 333.43 in the schematic). The Miller fault
+  changes the schematic too and is rebuilt by make draw. signoff/mdac1.toml catches the array fault on the leaf.
 
 ## Error model and its testbench
 
