@@ -297,6 +297,27 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
   the leaf stays as drawn and the item stays open (signoff/pending, output_reset).
 - **A procedure named switch.** A layout procedure named `switch` would replace Tcl's own `switch` command, which
   the kit's generators use. The wide-device procedure of layout/switch.tcl is named `wide`.
+- **Bus ends read from one strip.** layout/mdac1.tcl first took a leaf's bus as the widest metal4 rectangle of the
+  .mag under its label. Magic stores a via as a contact tile of its own, so the bus came apart into short strips,
+  the right-end drops of the switches' n buses landed 0.1 um past the bus, and KLayout reported V4.c1 five times.
+  The script now joins the metal4, via3 and via4 pieces across the label's band.
+- **Two vias side by side.** The voutn drop of the common-mode network sat 0.1 um from the leaf's own via4 on the
+  same bus, and the two cuts merged into one 0.29 um via (V4.a). Both outputs now drop on that via and its mirror.
+- **Fingers merged twice.** Once signoff/mdac1.toml named mdac1's merged netlist in `extracted`, `signoff extract`
+  handed that netlist back instead of Magic's, and merging it again gave every transistor ng=1. The mdac1 row then
+  read 3.4 to 13.5 mV over the corners (at tt all three residues within 33 mV of zero), against 0.004 to
+  0.009 mV. make draw now extracts with mdac1_netlist empty, which gives Magic's netlist, and layout/merge_fingers.py refuses
+  a netlist whose devices already count their fingers.
+- **Clock track beside vbp.** In the first channel order of layout/mdac1.tcl the ph_sb track ran beside the vbp
+  track (6.6 fF between them), and the stage-1 output common mode in stage1_gain at tt read 0.600 to 0.606 V
+  against 0.536 to 0.543 V with the leaves alone. Removing the 17 fF between cmfb and vbp from the extraction
+  moved it by 1 mV. With vss tracks between vbp, cmfb and the clocks (0.37 fF from ph_sb) it reads 0.537 to
+  0.542 V.
+- **Array fault under the merged extraction.** With mdac1 simulated from its merged extraction, the array fault
+  of signoff/bedra.toml built by `bash layout/draw.sh array` left that netlist as it was, and a trial row on the
+  mdac1 testbench's DAC step did not move under the patch. Built by make draw instead, it stops, because
+  `signoff extract` refuses the patched array (area 250.07 against 333.43 in the schematic). The Miller fault
+  changes the schematic too and is rebuilt by make draw. signoff/mdac1.toml catches the array fault on the leaf.
 
 ## Error model and its testbench
 
