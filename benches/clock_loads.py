@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 PHASES = ["ph1", "ph1b", "ph1e", "ph1eb", "ph2", "ph2b", "ph2e", "ph2eb"]
-DRAWN = ["mdac1_amp", "mdac1_switch", "mdac1_boot", "mdac1_cmfb", "mdac1_decode"]
+DRAWN = ["mdac1"]
 TOP = "bedra"
 GENERATOR = "xclock"  # already in the testbench
 GATE_FF_PER_UM = {"nmos": 1.34, "pmos": 1.07}  # gate charge 0 to 1.2 V over vdd, tt, source and drain at 0.55 V

@@ -21,16 +21,17 @@ xdut clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 clockgen
 
 * STAGE LOADS
 * Each phase carries the gates that it drives in the converter and the wires inside the cells, as counted
-* by benches/clock_loads.py from cells/levels/top.sp down, with the drawn stage-1 leaves read from their
-* extraction. The generator's own devices and wires are left out. Gate charge from 0 to 1.2 V with source
-* and drain at 0.55 V, from a tran of one 10/0.13 um device at tt: 1.34 fF/um for nmos and 1.07 fF/um
-* for pmos (4% less at ss, 4% more at ff). The comparator tails (l=0.15 um) count as 15/13 of their width.
-cph1 ph1 0 393f $ nmos 263 um in 54 devices, pmos 6 um in 6, wires 34 fF
-cph1b ph1b 0 560f $ pmos 480 um in 56 devices, nmos 8 um in 4, wires 36 fF
-cph1e ph1e 0 45f $ nmos 24 um in 10 top-plate switches, wires 12 fF
-cph1eb ph1eb 0 162f $ 11 comparators (nmos tails 66 um, pmos resets 22 um), top-plate pmos 24 um, wires 11 fF
-cph2 ph2 0 474f $ nmos 321 um in 54 devices, pmos 4 um in 4, wires 39 fF
-cph2b ph2b 0 685f $ pmos 604 um in 62 devices, wires 38 fF
+* by benches/clock_loads.py from cells/levels/top.sp down, with the drawn stage-1 MDAC read from its
+* extraction, level wiring included. The generator's own devices and wires are left out. Gate charge from
+* 0 to 1.2 V with source and drain at 0.55 V, from a tran of one 10/0.13 um device at tt: 1.34 fF/um
+* for nmos and 1.07 fF/um for pmos (4% less at ss, 4% more at ff). The comparator tails (l=0.15 um)
+* count as 15/13 of their width.
+cph1 ph1 0 651f $ nmos 287 um in 59 devices, pmos 6 um in 6, wires 260 fF
+cph1b ph1b 0 863f $ pmos 534 um in 65 devices, nmos 8 um in 4, wires 281 fF
+cph1e ph1e 0 48f $ nmos 24 um in 10 top-plate switches, wires 16 fF
+cph1eb ph1eb 0 164f $ 11 comparators (nmos tails 66 um, pmos resets 22 um), top-plate pmos 24 um, wires 13 fF
+cph2 ph2 0 668f $ nmos 341 um in 58 devices, pmos 4 um in 4, wires 206 fF
+cph2b ph2b 0 874f $ pmos 650 um in 70 devices, wires 178 fF
 cph2e ph2e 0 13f $ nmos 10 um in 8 top-plate switches
 cph2eb ph2eb 0 102f $ 8 comparators (nmos tails 48 um, pmos resets 16 um), top-plate pmos 10 um
 

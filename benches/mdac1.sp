@@ -3,6 +3,7 @@ Bedra stage-1 MDAC alone, residue at each DAC code for a mid-scale input
 .include ../cells/ladder.sp
 .include ../cells/comparator.sp
 .include ../cells/levels/stage2_load.sp
+.include ../cells/mdac2.sp
 
 * MDAC AND ITS LOAD
 * The codes come from sources in place of the two comparators, so that every code can be held at one input.
