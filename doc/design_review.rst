@@ -171,3 +171,76 @@ clone. Each finding below failed or could fail in that run.
        them.
      - README and doc/datasheet.md, which gives the single-stage gain at the swing ends (38 dB at ss_cold, hand
        run of benches/datasheet/single_stage_gain.sp) and the transmission-gate figure of -43.7 dBc.
+
+Review of the drawn stage-1 leaves
+----------------------------------
+
+The seven drawn leaves of mdac1, the corners and the mismatch runs were read as at a design review, with one whole
+sign-off run on a clean clone. The findings and their cover are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The OTA outputs kept the last residue through sampling, and only the first-stage outputs were shorted by a
+       2 um NMOS, so the stage-1 output common mode moved with the residue (a 48 mV band at ss_cold). That output
+       is stage 2's comparator input, whose threshold budget assumes vcm +/- 20 mV.
+     - major
+     - A transmission gate across the OTA outputs while sampling in mdac1 (in the drawn cmfb leaf), mdac2 and
+       mdac3, and the first-stage short as a transmission gate (in the drawn amp leaf).
+     - converter at every corner: output_cm1_mv to output_cm8_mv, with the own row output_common_mode (at most
+       20 mV), and enob.
+   * - D2
+     - vcmi was one node of about 50 kohm on 1.35 pF shared by every stage's summing nodes, with a time constant
+       longer than a clock period, so the loop figures depended on when they were read.
+     - major
+     - A five-transistor unity-gain follower drives vcmi from the input-pair replica (cells/bias.sp), about
+       2.6 kohm out.
+     - loops at every corner prints vcmi_drift_mv over its last three cycles; converter startup_cycles.
+   * - D3
+     - The wires between the leaves of mdac1 were lumped capacitances to ground, so no coupling into the summing
+       nodes was simulated.
+     - major
+     - mdac1 drawn whole (layout/mdac1.tcl): mirrored halves, the summing nodes in their own channel between vss
+       tracks, extraction with coupling capacitance. The converter's configuration takes mdac1's layout in
+       place of the leaves'.
+     - signoff/mdac1.toml: DRC, LVS, the row mdac1_dac_steps on mdac1 alone and the level fault
+       mdac1_crossed_selects; every testbench holding stage 1 but loops and the model's noise deck simulates the
+       whole extraction (signoff/pending, stage1_apart).
+   * - D4
+     - startup_cycles judged each stage against the band that the same run spanned, so a drift counted as
+       settled.
+     - major
+     - Each stage's common mode is held to within 10 mV of the mean of its last cycles.
+     - converter at every corner; tests/test_converter.py (a slow drift fails, a settled record passes).
+   * - D5
+     - The loop margins were measured at the DAC code that the clocked run left and a residue near zero only.
+     - major
+     - loops holds each probed stage at codes 0, -1 and +1 with no residue and at plus and minus full-scale
+       residue, and each loop figure is the worst of them.
+     - loops at every corner.
+   * - D6
+     - The clock-generator testbench loaded the phases with first-cut estimates, and nothing checked the
+       amplification window that the stage-1 testbenches assume.
+     - major
+     - Loads counted from the cells and from the whole stage-1 extraction (benches/clock_loads.py); window_ns
+       printed.
+     - clockgen at every corner, own row clock_window (at least 41.25 ns).
+   * - D7
+     - The converter's reltol=2e-3 was compared with a tighter tolerance at tt only.
+     - minor
+     - Compared at ss_cold and ff on the testbench's own tone against reltol=5e-4.
+     - doc/failures.md and the datasheet's notes on method (two of 32 codes one LSB apart at each corner).
+   * - D8
+     - On a fresh machine make check stopped at once, because only .ci/run made the Python environment, and the
+       README did not say that the transistor ENOB is noiseless.
+     - minor
+     - make test, make typ and make check make .venv from requirements.txt; the README says what the transient
+       leaves out and where the noise estimate is.
+     - a clean clone with an empty HOME: make test, then make typ up to the converter's transient.

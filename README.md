@@ -124,11 +124,13 @@ pytest, from the package registry).
 `make corners` runs the converter at every corner with the fixed-seed mismatch runs of stage 1 and the
 comparator, and prints the table. `make layout` draws the seven leaves of mdac1 (the OTA transistors, the OTA's
 capacitors and resistors, the Cs and Cf array, the bootstrap, the signal switches, the output common-mode network
-and the DAC decode), then checks and extracts them with signoff/mdac1.toml. mdac1 itself is a netlist level above
-the leaves (cells/levels/mdac1.sp), and the wires between the leaves keep estimated loads there. The testbenches
-simulate the extractions with the fingers of each transistor merged into one instance (layout/merge_fingers.py),
-because Magic writes every finger as a transistor and the stage-1 testbenches took twice as long. `make picture`
-writes doc/mdac1_layout.png, the seven leaves at one scale.
+and the DAC decode) and mdac1 whole (layout/mdac1.tcl places the leaves and draws the wires between them), then
+checks and extracts them with signoff/mdac1.toml. The testbenches simulate the C-only extraction of the whole
+MDAC, coupling between its wires included, with the fingers of each transistor merged into one instance
+(layout/merge_fingers.py), because Magic writes every finger as a transistor and the stage-1 testbenches took
+twice as long. The loops testbench and the error model's OTA noise deck break into the stage-1 OTA, which the flat
+extraction cannot give, so there stage 1 is its leaves' own extractions joined with estimated wire loads
+(benches/mdac1_apart.sp). `make picture` writes doc/mdac1_layout.png, the whole MDAC.
 
 `make model CORNER=ss MC=40` runs the error model's block simulations at one corner, prints SNDR, DNL, INL and
 the noise of each stage for MC mismatch cases, and writes the DNL and INL plot of the worst case to build/model/.
@@ -144,9 +146,9 @@ is not met yet, or not built yet, is listed in `signoff/pending`, which CI print
 
 | Folder | Contents |
 |---|---|
-| cells/ | one leaf block a file, hand-written SPICE (bias, clockgen, comparator, ladder, the seven drawn leaves mdac1_*, mdac2, mdac3) |
-| cells/levels/ | the rest of mdac1, stages, flash, the stage-8 dummy load and the top level, included by the testbenches |
-| layout/ | Magic Tcl scripts of the drawn leaves, the drawing script, the finger merge and the layout picture |
+| cells/ | one block a file, hand-written SPICE (bias, clockgen, comparator, ladder, mdac1 and its seven drawn leaves mdac1_*, mdac2, mdac3) |
+| cells/levels/ | stages, flash, the stage-2 and stage-8 loads and the top level, included by the testbenches |
+| layout/ | Magic Tcl scripts of the drawn leaves and of mdac1 whole, the drawing script, the finger merge and the layout picture |
 | rtl/ | the correction logic |
 | benches/ | ngspice testbenches, the d_cosim wrapper and the logic testbench |
 | bedra/ | the converter testbench driver, the error model, its block simulations and the measurement code |
