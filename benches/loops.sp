@@ -426,8 +426,16 @@ let vcmi_drift_mv = tran1.vcmi_drift_mv
 * Back to the sign-off tolerance for the operating points.
 option reltol=1e-4
 * The direct iteration diverges on the held circuit and only gmin stepping reaches its operating
-* point, so the direct iteration is skipped.
+* point, so the direct iteration is skipped. It also failed in an op run straight after another op of
+* the same held circuit.
 optran 0 1 1 0 10u 0
+* Nearly all the time of an analysis goes into its operating point, about 500 iterations of dynamic
+* gmin stepping with the default limit of 50 iterations a step, and 220 to 380 with 15. A lower limit
+* gives up on a slow step sooner and retries it with a smaller gmin change. The final point is solved
+* to the same tolerance, and the held points at tt moved by less than 1 uV. With a limit of 10 the
+* stepping stalls (1800 iterations), and gmin factors of 100 and 1000 took more iterations than the
+* default of 10.
+option itl2=15
 define tian(tv, ti) (tv*ti - 1)/(tv + ti + 2)
 
 * HELD CODES AND RESIDUES
@@ -483,6 +491,9 @@ alter vv_s3_res dc = $&residue_held
 * The halves are symmetric, so each mode sees only its own injection. The currents are scaled so that
 * both injections move their nodes by similar amounts, because a small asymmetry (the first-stage
 * common-mode switch sits on one side) would otherwise let the larger one leak into the other mode.
+* The stages are probed one at a time. Probed together in the same two analyses, each stage's
+* injection reached the other's loop through vcmi and the stages between them, and moved cm_pm3 by
+* 1.8 degree and pm3 by 0.7 degree at ss_cold.
 * STAGE 1
 alter vpr1p acmag = 0.5
 alter vpr1n acmag = 0.5
