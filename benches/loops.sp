@@ -429,12 +429,13 @@ option reltol=1e-4
 * point, so the direct iteration is skipped. It also failed in an op run straight after another op of
 * the same held circuit.
 optran 0 1 1 0 10u 0
-* Nearly all the time of an analysis goes into its operating point, about 500 iterations of dynamic
-* gmin stepping with the default limit of 50 iterations a step, and 220 to 380 with 15. A lower limit
-* gives up on a slow step sooner and retries it with a smaller gmin change. The final point is solved
-* to the same tolerance, and the held points at tt moved by less than 1 uV. With a limit of 10 the
-* stepping stalls (1800 iterations), and gmin factors of 100 and 1000 took more iterations than the
-* default of 10.
+* Nearly all the time of an analysis goes into its operating point. With the defaults (at most 50
+* iterations a gmin step, gmin factor 10) dynamic gmin stepping took 440 to 520 iterations at tt, and
+* with 15 iterations a step it took 220 to 380. A slow step is then given up sooner and retried with a
+* smaller gmin change, and the final point is solved to the same tolerance (the held points at tt moved
+* by less than 1 uV). Limits of 10 and 12 took more iterations, as did gmin factors of 3, 100 and
+* 1000. A factor of 5 saved a further fifth at tt but found no operating point for stage 1 at minus
+* full scale at ff.
 option itl2=15
 define tian(tv, ti) (tv*ti - 1)/(tv + ti + 2)
 
