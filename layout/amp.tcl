@@ -44,9 +44,11 @@ paint_box metal2 [expr {$x - 1.75}] -0.325 [expr {$x - 0.65}] -0.125
 paint_box metal2 [expr {$x + 0.65}] -0.325 [expr {$x + 1.75}] -0.125
 riser o1p [expr {$x - 1.6}] -0.225
 riser ld [expr {$x + 1.6}] -0.225
-paint_box metal2 $x 0.1775 [expr {$x + 2.45}] 0.3775
-riser ph_s [expr {$x + 2.3}] 0.2775
-set x [expr {$x + 4.5}]
+# The ph_s riser stands 2.3 um off the ld riser. At 0.7 um its 1.1 fF kicked the load gates at the end of
+# sampling, and the stage-1 output common mode sat 25 mV under vcm at ff.
+paint_box metal2 $x 0.1775 [expr {$x + 4.05}] 0.3775
+riser ph_s [expr {$x + 3.9}] 0.2775
+set x [expr {$x + 6.1}]
 
 # FIRST-STAGE SIDES AND OUTPUT DRIVERS, RIGHT HALF
 set x [single mpc2 sg13_lv_pmos 10 0.2 5 $x o1p an vbpc vdd]

@@ -83,7 +83,7 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
   stage 1 samples brought it to 2.5 mV, and the converter's stage-1 band at ss_cold from 48 to 27 mV with the
   same ENOB (9.65 bit) and start-up (5 cycles). The loops testbench then stopped with "timestep too small" on
   xclock.clk_n, at ff with 4 um and 8 um switches and at tt with 2 um and 4 um, while it passes without them.
-  The reset is not in the cells, and the item stays in signoff/pending (output_reset).
+  The reset was then left out of the cells.
 - **Output reset in the cells.** With the loops testbench on phase sources, the reset went into every MDAC: a
   transmission gate across the OTA outputs on the sampling phase, and the first-stage short made a transmission
   gate as well. The loops testbench then ran at tt, ss_cold and ff with no stop, and stage1_settling at tt started
@@ -91,8 +91,8 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
   levels, stage-1 leaves extracted) the stage-1 output common mode at the end of amplification came within
   17.3 mV of vcm over the record, against 47.3 mV before, and ENOB rose from 9.31 to 9.69 bit. Stage 1 still sits
   under vcm on average, by 12 mV at tt, 10 mV at ss_cold and 20 mV at ff, so at ff it comes within 23.2 mV only.
-  That offset was there before the reset (0.535 V at tt in the loops testbench, 0.539 V with it) and is not mended
-  (signoff/pending, output_reset).
+  That offset was there before the reset (0.535 V at tt in the loops testbench, 0.539 V with it). It came from
+  ph_s beside the load gates in the drawn amp leaf (below).
 
 - **Stage-8 dummy load.** The dummy was a whole mdac3 with its OTA and common-mode loop. It is now the input
   network alone (cells/levels/dummy.sp), which removes 77 transistors and the OTA current.
@@ -294,7 +294,9 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
   kicks the load gates down and the first stage's common mode sits 12 mV over them (3 mV on the schematic).
   Moving that riser 1.6 um off cut the coupling to 0.54 fF and brought the testbench's figure at ff to 0.543 V,
   but the loops testbench at tt then stopped in the supply ramp with "timestep too small" on ibias (50 ns), so
-  the leaf stays as drawn and the item stays open (signoff/pending, output_reset).
+  the leaf was first left as drawn. With mdac1 drawn whole the converter at ff read the stage-1 common mode
+  25.1 mV from vcm (output_cm_mv, at most 20). The riser was then moved 2.3 um off the ld riser (0.53 fF in the
+  whole extraction), the loops testbench ran at tt with no stop, and the converter at ff read 11.5 mV.
 - **A procedure named switch.** A layout procedure named `switch` would replace Tcl's own `switch` command, which
   the kit's generators use. The wide-device procedure of layout/switch.tcl is named `wide`.
 - **Bus ends read from one strip.** layout/mdac1.tcl first took a leaf's bus as the widest metal4 rectangle of the
