@@ -79,7 +79,7 @@ was made at reltol=1e-4, so it is not a fix.
 |---|---|---|
 | cells/levels/mdac1.sp | top-plate switches xtpn, xtpp, xtnn and xtnp from w=4u to w=8u | made |
 | benches/stage1_settling.sp | `tran 10n 1510n 0 1n` | made |
-| benches/loops.sp | no `option reltol=1e-3` before the clocked run | not made, listed in signoff/pending (crossed_loops) |
+| benches/loops.sp | no `option reltol=1e-3` before the clocked run | not made; with its phases from sources the testbench passes every crossing (above) |
 
 The loops mend doubles the run time of a bench that is already over its share of the CI budget, and the four
 locked corners pass without it, so the loops failures at three crossings stay listed instead.
@@ -117,10 +117,31 @@ The figures at tt and ss_cold match CI's. The clocked run at the sign-off tolera
 against 203 s at reltol=1e-3), which adds to the loops share of the CI budget. At ff_hot_lv pm3 is 67.3 deg,
 inside the limit but under the 70 deg that every loop is designed for.
 
+## Loops with phases from sources
+
+The loops testbench now takes its phases from sources, holds each probed stage in five cases (DAC codes 0, -1
+and +1 with no residue, and +1 and -1 with plus and minus full-scale residue) and takes the worst, with every
+cell as it now stands: the OTA output reset, the buffered vcmi, and stage 1 as its drawn leaves' extractions.
+It was run once at each crossing on commit 47e897a, with
+`signoff sim benches/crossed.toml loops --corner CORNER -j 1`, six runs sharing the machine. Every run finished,
+with no transient fallback in any log, so the three stops and the missing operating point of the first runs are
+gone.
+
+| Figure | Limit | ss_cold_hv | ff_hot_lv | ss_bcs | ff_wcs | sf_lv_cold | fs_lv_hot |
+|---|---|---|---|---|---|---|---|
+| loops.pm1_deg / pm2_deg / pm3_deg | at least 60 deg | 78.2 / 80.4 / 75.3 | 66.4 / 69.9 / 64.1 | 67.6 / 71.2 / 65.6 | 73.6 / 77.8 / 72.9 | 70.0 / 75.1 / 71.7 | 68.8 / 72.4 / 66.1 |
+| loops.cm_pm1_deg / cm_pm2_deg / cm_pm3_deg | at least 45 deg | 134 / 136 / 128 | 142 / 147 / 129 | 142 / 147 / 130 | 134 / 136 / 127 | 138 / 143 / 130 | 138 / 141 / 128 |
+| loops.vcmi_drift_mv | | 0.44 | 0.42 | 4.1 | 2.2 | 2.1 | 1.2 |
+| run time | | 532 s | 347 s | 502 s | 445 s | 493 s | 493 s |
+
+Every loop meets its limit. At the hot and low-supply crossings the worst case (a full-scale residue) leaves
+stages 3 to 8 under the 70 deg design target, with 64.1 deg at ff_hot_lv. vcmi moves by at most 0.7 mV over the
+last cycle at every crossing. The larger drift figures come from the cycle before it, while vcmi still settles.
+
 ## Not run
 
 - The converter (about 45 minutes a corner) was not run at any crossing, nor with the wider top-plate switches.
-- Nothing here was rerun with the extracted stage-1 OTA and capacitor array.
+- Apart from loops, nothing here was rerun with the drawn stage-1 leaves or mdac1 drawn whole.
 - No mismatch samples were run at the crossings (stage1_gain and comparator_offset).
 - With the wider switches, input_switch was not rerun at ff_hot_lv, ss_bcs, ff_wcs and fs_lv_hot, which pass
   with 4 um, and loops was not rerun at ss.
