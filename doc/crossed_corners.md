@@ -82,7 +82,8 @@ was made at reltol=1e-4, so it is not a fix.
 | benches/loops.sp | no `option reltol=1e-3` before the clocked run | not made; with its phases from sources the testbench passes every crossing (above) |
 
 The loops mend doubles the run time of a bench that is already over its share of the CI budget, and the four
-locked corners pass without it, so the loops failures at three crossings stay listed instead.
+locked corners pass without it, so the loops failures at three crossings were left listed. With its phases from
+sources the testbench now passes there (above).
 
 The top-plate change was run in a copy of the project with everything else unchanged. The figures with
 4 um gates at tt, ss, ss_cold and ff are the CI figures recorded for the same cells. The settling figures of both
