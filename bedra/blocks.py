@@ -74,7 +74,8 @@ def replace_once(text, old, new):
 # STAGE GAIN AND SETTLING
 
 # The residue of the top-region step (0.1 V to 0.4 V) is read 4 ns and 8 ns into the amplification phase, and a
-# single pole through both errors from the settled residue gives the loop's time constant. Later readings fall
+# single pole through the sizes of both errors from the settled residue gives the loop's time constant. With the
+# output reset the fast corners can overshoot by 8 ns, so the errors' signs are not compared. Later readings fall
 # within the loop's small overshoot, where no single pole fits.
 TAIL = """
 * SETTLING TAIL
@@ -83,7 +84,7 @@ let tail_read1 = amplify_start + 4n
 let tail_read2 = amplify_start + 8n
 meas tran tail1 find residue at=$&tail_read1
 meas tran tail2 find residue at=$&tail_read2
-let tau_s = 4n / ln((tail1 - out6) / (tail2 - out6))
+let tau_s = 4n / ln(abs(tail1 - out6) / abs(tail2 - out6))
 let amplify_s = hold6 - amplify_start
 print tau_s amplify_s
 """

@@ -426,17 +426,8 @@ let vcmi_drift_mv = tran1.vcmi_drift_mv
 * Back to the sign-off tolerance for the operating points.
 option reltol=1e-4
 * The direct iteration diverges on the held circuit and only gmin stepping reaches its operating
-* point, so the direct iteration is skipped. It also failed in an op run straight after another op of
-* the same held circuit.
+* point, so the direct iteration is skipped.
 optran 0 1 1 0 10u 0
-* Nearly all the time of an analysis goes into its operating point. With the defaults (at most 50
-* iterations a gmin step, gmin factor 10) dynamic gmin stepping took 440 to 520 iterations at tt, and
-* with 15 iterations a step it took 220 to 380. A slow step is then given up sooner and retried with a
-* smaller gmin change, and the final point is solved to the same tolerance (the held points at tt moved
-* by less than 1 uV). Limits of 10 and 12 took more iterations, as did gmin factors of 3, 100 and
-* 1000. A factor of 5 saved a further fifth at tt but found no operating point for stage 1 at minus
-* full scale at ff.
-option itl2=15
 define tian(tv, ti) (tv*ti - 1)/(tv + ti + 2)
 
 * HELD CODES AND RESIDUES
@@ -492,9 +483,6 @@ alter vv_s3_res dc = $&residue_held
 * The halves are symmetric, so each mode sees only its own injection. The currents are scaled so that
 * both injections move their nodes by similar amounts, because a small asymmetry (the first-stage
 * common-mode switch sits on one side) would otherwise let the larger one leak into the other mode.
-* The stages are probed one at a time. Probed together in the same two analyses, each stage's
-* injection reached the other's loop through vcmi and the stages between them, and moved cm_pm3 by
-* 1.8 degree and pm3 by 0.7 degree at ss_cold.
 * STAGE 1
 alter vpr1p acmag = 0.5
 alter vpr1n acmag = 0.5

@@ -200,9 +200,10 @@ sign-off run on a clean clone. The findings and their cover are below.
      - vcmi was one node of about 50 kohm on 1.35 pF shared by every stage's summing nodes, with a time constant
        longer than a clock period, so the loop figures depended on when they were read.
      - major
-     - A five-transistor unity-gain follower drives vcmi from the input-pair replica (cells/bias.sp), about
-       2.6 kohm out.
-     - loops at every corner prints vcmi_drift_mv over its last three cycles; converter startup_cycles.
+     - Not fixed. A five-transistor unity-gain follower settled vcmi within 0.6 mV over the last cycle, but left
+       the input_switch testbench without an operating point at ss_cold and a stage1_gain sample at ff stopped in
+       the supply ramp, so it was taken out (doc/failures.md).
+     - loops at every corner prints vcmi_drift_mv over its last three cycles; signoff/pending, vcmi_settling.
    * - D3
      - The wires between the leaves of mdac1 were lumped capacitances to ground, so no coupling into the summing
        nodes was simulated.

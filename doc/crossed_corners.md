@@ -122,8 +122,8 @@ inside the limit but under the 70 deg that every loop is designed for.
 
 The loops testbench now takes its phases from sources, holds each probed stage in five cases (DAC codes 0, -1
 and +1 with no residue, and +1 and -1 with plus and minus full-scale residue) and takes the worst, with every
-cell as it now stands: the OTA output reset, the buffered vcmi, and stage 1 as its drawn leaves' extractions.
-It was run once at each crossing on commit 47e897a, with
+cell of commit 47e897a: the OTA output reset, a buffered vcmi (taken out since, doc/failures.md), and stage 1 as
+its drawn leaves' extractions. It was run once at each crossing on that commit, with
 `signoff sim benches/crossed.toml loops --corner CORNER -j 1`, six runs sharing the machine. Every run finished,
 with no transient fallback in any log, so the three stops and the missing operating point of the first runs are
 gone.

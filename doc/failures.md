@@ -190,6 +190,11 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
   residues had four entries, the plus_fs case held no residue, and the last case stopped on its index. Negative
   entries are now written in parentheses.
 
+- **Iteration limit per gmin step.** A limit of 15 Newton iterations for each gmin step (option itl2=15) cut the
+  held operating points' iterations by a third at four corners, with every figure unchanged. After the amp leaf's
+  ph_s riser was moved, the CI run on 47e897a found no held operating point at tt with it (every stepping
+  failed), so the limit is taken out again and the testbench keeps ngspice's default.
+
 ## Stage-1 testbenches
 
 - **Kickback in the reading.** The gain was read at the 50% crossing of the sampling edges, where the kickback of
@@ -251,6 +256,14 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
   with a 2 ns step) and, in a hand run of 60 samples with a 1 ns step, in tt sample 26. A rerun inside the deck
   is no remedy, because signoff voids a run whose log holds the stop. chgtol=1e-13 with a 2 ns step ran both
   samples and 37 more.
+
+- **Buffered vcmi.** A five-transistor unity-gain follower (a 40 uA tail from vbp, an input pair of four copies
+  of the replica, a 1 um NMOS mirror) drove vcmi from the replica, and vcmi moved by under 0.6 mV over the loops
+  testbench's last cycle at every corner. In the CI run on 47e897a the input_switch testbench at ss_cold then
+  found no operating point at t=0 (dynamic gmin, true gmin and source stepping all failed) and fell back to the
+  transient one, and stage1_gain's mismatch sample 25 at ff stopped in the supply ramp with "timestep too small"
+  on ibias at 40 ns. The previous bias cell passes both in the same tree, so the follower was taken out and
+  vcmi is the replica again (signoff/pending, vcmi_settling).
 
 ## Stage-1 layout
 
@@ -341,3 +354,6 @@ Each failure met while designing Bedra, with its cause and fix. Figures are from
   which moves the figure itself (stage-1 gain 1.775, dnl_cases 0 of 40).
 - **Ramp too short for a gain loss.** With 16 LSB of over-range the model's static ramp never reached code 0 when
   stage 1's gain was 11% low, and the measure stopped. The ramp now reaches 128 LSB past each end.
+- **Settling time constant through an overshoot.** With the output reset, mdac3 at ff overshoots its settled
+  residue by 8 ns into amplification, so the two errors that give the model's time constant had opposite signs
+  and the logarithm failed. The model now fits the pole to the sizes of both errors.
