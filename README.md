@@ -29,40 +29,45 @@ vinp/vinn --> [stage 1] -> [stage 2] -> [stage 3] -> ... -> [stage 8] -> [flash]
 
 ## Results
 
-Every figure below is from the whole `signoff run` of `bash .ci/run` on a clean clone of main (commit 6f56824), 8
-cores, 27.2 minutes of wall time, simulated in ngspice 45 with the kit's models. Both configurations gave SIGNOFF
-PASS. An earlier run on c7aaa69, whose circuits, testbenches and model are the same, gave the same value in every row. The blocks are schematics, except that every testbench holding stage 1 simulates the C-only extraction of the
-seven drawn leaves of mdac1 (the transistors with their fingers merged). The wires between the leaves keep
-estimated loads. Rows marked model come from the error model, whose parameters the model testbench takes from its
-own block simulations at the same corner (doc/model.md). The last three rows judge drawn leaves alone
-(signoff/mdac1.toml, where all seven are DRC and LVS clean).
+Every figure below is from the whole `signoff run` of `bash .ci/run` on a clean clone of main (commit 84639b0), 8
+cores, 37.3 minutes of wall time, simulated in ngspice 45 with the kit's models. signoff/mdac1.toml gave SIGNOFF
+PASS and signoff/bedra.toml SIGNOFF OPEN, with every row met and one planted fault open (the array fault, which the
+merged extraction of mdac1 cannot carry, signoff/pending). The blocks are schematics, except that every testbench holding stage 1
+simulates the C-only extraction of mdac1 drawn whole, coupling between its wires included (the transistors with
+their fingers merged). loops and the error model's OTA noise deck hold the stage-1 OTA apart, and there stage 1 is
+its leaves' own extractions with estimated wire loads between them (signoff/pending, stage1_apart). Rows marked
+model come from the error model, whose parameters the model testbench takes from its own block simulations at the
+same corner (doc/model.md). The last four rows judge drawn cells alone (signoff/mdac1.toml).
 
 | Row | Limit | tt | ss | ss_cold | ff | Source |
 |---|---|---|---|---|---|---|
-| converter.enob | at least 8.0 bit | 9.80 | 9.92 | 9.31 | 9.78 | transistors |
-| converter.startup_cycles | at most 20 | 3 | 4 | 5 | 4 | transistors |
-| converter.power_mw | at most 5 mW (tt) | 1.65 |  |  |  | transistors |
-| converter.enob_gap (enob_model 10.05) | at most 0.5 bit (tt) | 0.25 |  |  |  | model and transistors |
-| stage1_gain.gain_error_pct, worst of 30 samples | at most 0.3% | 0.118 | 0.148 | 0.158 | 0.127 | transistors |
-| stage1_settling.settle_error_pct | at most 0.05% | 0.0022 | 0.0015 | 0.0072 | 0.0024 | transistors |
-| stage1_settling.recovery_error_pct | at most 0.05% | 0.0010 | 0.0037 | 0.0096 | 0.0025 | transistors |
+| converter.enob | at least 8.0 bit | 9.86 | 9.92 | 9.23 | 9.86 | transistors |
+| converter.startup_cycles | at most 20 | 4 | 4 | 5 | 4 | transistors |
+| converter.output_cm_mv, worst stage | at most 20 mV | 6.9 | 6.6 | 10.5 | 11.0 | transistors |
+| converter.power_mw | at most 5 mW (tt) | 1.66 |  |  |  | transistors |
+| converter.enob_gap (enob_model 10.05) | at most 0.5 bit (tt) | 0.19 |  |  |  | model and transistors |
+| stage1_gain.gain_error_pct, worst of 30 samples | at most 0.3% | 0.108 | 0.114 | 0.097 | 0.117 | transistors |
+| stage1_settling.settle_error_pct | at most 0.05% | 0.0037 | 0.0025 | 0.0021 | 0.0035 | transistors |
+| stage1_settling.recovery_error_pct | at most 0.05% | 0.0023 | 0.0019 | 0.0028 | 0.0063 | transistors |
 | comparator.offset_mv, sigma of 30 samples | at most 20 mV | 8.9 | 9.7 | 8.6 | 8.5 | transistors |
 | comparator.offset_abs_mv, nominal | at most 10 mV | 0.66 | 0.34 | 0.03 | 1.66 | transistors |
-| loops.pm1_deg / pm2_deg / pm3_deg | at least 60 deg | 79.7 / 80.8 / 73.6 | 79.7 / 81.4 / 74.1 | 85.6 / 86.7 / 73.3 | 79.0 / 79.9 / 71.7 | transistors |
-| loops.cm_pm1_deg / cm_pm2_deg / cm_pm3_deg | at least 45 deg | 135 / 140 / 128 | 135 / 138 / 128 | 135 / 142 / 130 | 136 / 142 / 127 | transistors |
-| input_switch.thd_dbc | at most -65 dBc | -85.1 | -81.1 | -77.5 | -92.6 | transistors |
-| clockgen.nonoverlap_ns | at least 1.0 ns | 1.60 | 2.42 | 1.96 | 1.14 | transistors |
-| clockgen.early_ns | at least 0.3 ns | 0.72 | 1.07 | 0.81 | 0.51 | transistors |
+| loops.pm1_deg / pm2_deg / pm3_deg, worst of five held cases | at least 60 deg | 72.5 / 75.5 / 70.5 | 70.8 / 74.9 / 69.3 | 71.4 / 74.7 / 61.9 | 68.3 / 72.8 / 67.7 | transistors |
+| loops.cm_pm1_deg / cm_pm2_deg / cm_pm3_deg | at least 45 deg | 137 / 140 / 128 | 137 / 138 / 128 | 137 / 141 / 129 | 138 / 142 / 127 | transistors |
+| input_switch.thd_dbc | at most -65 dBc | -85.2 | -81.3 | -81.7 | -91.8 | transistors |
+| clockgen.nonoverlap_ns | at least 1.0 ns | 1.61 | 2.43 | 1.96 | 1.14 | transistors |
+| clockgen.early_ns | at least 0.3 ns | 0.77 | 1.14 | 0.88 | 0.54 | transistors |
+| clockgen.window_ns | at least 41.25 ns | 42.58 | 41.36 | 42.09 | 43.29 | transistors |
 | model.dnl_cases | at least 38 of 40 | 40 | 40 | 40 | 40 | model |
 | model.missing_codes | at most 0 | 0 | 0 | 0 | 0 | model |
-| model.sndr_db, worst of 40 cases | at least 56 dB (58 dB stretch at ss, ss_cold) | 58.66 | 58.36 | 58.97 | 58.89 | model |
-| model.dnl_worst_lsb / inl_worst_lsb, all 40 cases | | -0.69 / 0.58 | -0.66 / 0.65 | -0.66 / 0.61 | -0.53 / 0.54 | model |
-| model.noise_total_uv (stage 1 alone) | | 250 (185) | 266 (196) | 230 (170) | 236 (175) | model, .noise estimate |
+| model.sndr_db, worst of 40 cases | at least 56 dB (58 dB stretch at ss, ss_cold) | 58.68 | 58.33 | 59.08 | 58.95 | model |
+| model.dnl_worst_lsb / inl_worst_lsb, all 40 cases | | -0.69 / 0.58 | -0.66 / 0.63 | -0.63 / 0.57 | -0.53 / 0.51 | model |
+| model.noise_total_uv (stage 1 alone) | | 249 (184) | 265 (196) | 229 (169) | 236 (174) | model, .noise estimate |
 | logic.failures / unknown_outputs | 0 / 0 | 0 / 0 | | | | Icarus |
 | flow.violations / setup_slack_ns / hold_slack_ns | 0 / at least 0 / at least 0 | 0 / 23.93 / 0.118 | | | | OpenROAD, slow and fast corners |
 | amp.gm1_ms (mdac1_amp alone) | at least 0.45 mS | 0.580 | 0.492 | 0.592 | 0.678 | extracted, signoff/mdac1.toml |
 | array.ratio_error_pct (mdac1_array alone) | at most 0.05% | 0.0057 | 0.0043 | 0.0046 | 0.0055 | extracted, signoff/mdac1.toml |
 | array.top_parasitic_ff (mdac1_array alone) | at most 20 fF | 6.81 | 6.84 | 6.77 | 6.81 | extracted, signoff/mdac1.toml |
+| mdac1.dac_step_error_mv (mdac1 whole) | at most 0.47 mV | 0.0004 | 0.0037 | 0.0022 | 0.0012 | extracted, signoff/mdac1.toml |
 
 The converter converts a 32-point record at 15/32 of the clock after a 16-cycle pre-roll, with the correction logic
 in d_cosim, and every corner read a latency of 6 cycles. One LSB moves the SNDR of so short a record by about 1 dB.
@@ -70,46 +75,45 @@ The transistor ENOB is noiseless, because ngspice's devices are silent in transi
 .noise of each OTA and from 2kT/C, which the error model adds to its SNDR (model.sndr_db and model.noise_total_uv
 above). doc/model.md describes the estimate, and the model testbench prints it for each stage (noise_stage1_uv to
 noise_stage8_uv, and each MDAC's OTA noise as NAME_ota_noise_uv). The error model draws comparator offsets at the
-20 mV sigma that the comparator row allows. The loops testbench now holds each probed stage in five cases (DAC
-codes 0, -1 and +1 with no residue, and codes +1 and -1 with a full-scale residue of plus and minus Vref), and each
-loop figure is the worst of them. The table's loop figures are from the run on 6f56824, which held each stage at
-code 0 alone. Those of stage 3 are the worse of stages 3 and 8. Start-up is now judged against each stage's final
-common mode (doc/datasheet.md), and on the circuits of f645ef7 it reads 48 cycles at ss_cold, where the stage-1
-common mode moves with the residue. The table's start-up figures are from the earlier measure. The routed
-correction logic has 390 cells (6661 um2), and the flow's power report gives 0.052 mW at the slow corner with its
-default activity, an estimate that comes on top of the 1.65 mW above. doc/crossed_corners.md holds the hand runs at
-six crossed corners, made on the schematic before any leaf was drawn. The long linearity runs and spectra of `make
-sweep` are in doc/sweep.md.
+20 mV sigma that the comparator row allows.
+
+The OTA outputs of every stage are reset while sampling, so no stage's output common mode moves with the residue.
+It was 47 mV from vcm at ss_cold before. ss_cold still converts at 9.23 bit against 9.86 to 9.92 elsewhere, and the
+reset did not raise it on this record. start-up is judged against each stage's final common mode (within 10 mV of
+the mean of its last 8 cycles). vcmi is the replica without a buffer and still drifts by 8 to 60 mV over the loops
+testbench's last three cycles (signoff/pending, vcmi_settling). The loops testbench holds each probed stage at DAC
+codes 0, -1 and +1 with no residue and at plus and minus full-scale residue, and each loop figure is the worst of
+the five. Those of stage 3 are the worse of stages 3 and 8. The routed correction logic has 390 cells (6661 um2),
+and the flow's power report gives 0.052 mW at the slow corner with its default activity, an estimate that comes on
+top of the 1.66 mW above. doc/crossed_corners.md holds the hand runs at six crossed corners. The long linearity runs
+and spectra of `make sweep` are in doc/sweep.md.
 
 ## Run time
 
 The plan budgets the whole run at 200 core-minutes, so that it fits 120 minutes on a 2-core machine. The CI run on
-6f56824 took 182.5 CPU-minutes (user and system time of the whole `.ci/run`, set-up and drawing included), and the
-one on c7aaa69 took 200.0. Each run is on one thread, with eight sharing eight cores, and the times below are each
-run folder's span in the run on 6f56824.
+84639b0 took 235.7 CPU-minutes (user and system time of the whole `.ci/run`, set-up and drawing included), over the
+budget (signoff/pending, cpu_budget). Each run is on one thread, with eight sharing eight cores, and the times below
+are each run folder's span in that run.
 
 | Testbench | Runs | Share each | Measured each | Core-minutes |
 |---|---|---|---|---|
-| converter | 4 corners, the error model's block runs at tt | 20 min | 21.7 to 23.2 min | 88.5 |
-| stage1_gain | 30 samples at 4 corners | 20 s | 17 to 35 s (median 27.3) | 52.5 |
-| comparator | 30 samples and the nominal one at 4 corners | 7 s | 4.3 to 7.9 s (median 4.9) | 10.6 |
-| loops | 4 corners | 3 min | 1.8 to 2.4 min | 8.3 |
-| model | 4 corners | 3 min | 1.6 to 1.7 min | 6.6 |
-| stage1_settling | 4 corners | 1 min | 48 to 56 s | 3.5 |
-| input_switch | 4 corners | 1 min | 36 to 38 s | 2.5 |
-| flow | 1 | 5 min | 2.0 min | 2.0 |
-| clockgen | 4 corners | 1 min | 10 to 12 s | 0.7 |
+| converter | 4 corners, the error model's block runs at tt | 20 min | 25.9 to 28.5 min | 108.0 |
+| stage1_gain | 30 samples at 4 corners | 20 s | 21 to 41 s (median 27.3) | 56.0 |
+| loops | 4 corners, five held cases a stage | 3 min | 7.6 to 11.6 min | 36.0 |
+| comparator | 30 samples and the nominal one at 4 corners | 7 s | 4.5 to 9.3 s (median 6.7) | 13.9 |
+| model | 4 corners | 3 min | 2.3 to 2.8 min | 9.9 |
+| input_switch | 4 corners | 1 min | 59 to 65 s | 4.2 |
+| stage1_settling | 4 corners | 1 min | 52 to 67 s | 3.9 |
+| flow | 1 | 5 min | 2.9 min | 2.9 |
+| clockgen | 4 corners | 1 min | 12 to 17 s | 1.0 |
 | logic | 1 | 1 min | under 1 s | 0.0 |
-| planted faults | the model at 4 corners, stage1_settling at 4, comparator at 4, logic once | | | 8.8 |
-| mdac1 drawn leaves | DRC, LVS, extraction, 3 rows, 1 fault | 5 min | about 75 s of wall time | about 1.4 in its testbenches |
+| planted faults | the model at 4 corners, stage1_settling at 4, comparator at 4, logic once | 254 s of wall time in all | |
+| signoff/mdac1.toml | DRC, LVS, extraction, 4 rows, 3 faults | 5 min | about 2.3 min of wall time | about 9 (measured by hand, 8.8) |
 
-The testbench spans add up to about 185 core-minutes with the faults and mdac1. The converter and stage1_gain run
-over their own shares, which signoff/pending lists. The run on c7aaa69 was a tenth slower in every testbench but
-stage1_gain, and sat at the budget, so the margin depends on the machine's speed on the day.
-
-The loops testbench with its five held cases a stage took 8.2 minutes at tt (on the shared eight-core machine),
-against 1.8 to 2.4 minutes for one case, so it adds about 24 core-minutes to the run, which the budget
-above does not hold.
+The testbench spans add up to about 236 core-minutes before the faults and signoff/mdac1.toml. The converter
+(about 27 minutes a corner with the whole stage-1 extraction and the output reset), stage1_gain and loops (five
+held cases a stage, each with its own held operating point by gmin stepping) run over their shares, which
+signoff/pending lists.
 
 ## Use
 

@@ -143,6 +143,7 @@ last cycle at every crossing. The larger drift figures come from the cycle befor
 
 - The converter (about 45 minutes a corner) was not run at any crossing, nor with the wider top-plate switches.
 - Apart from loops, nothing here was rerun with the drawn stage-1 leaves or mdac1 drawn whole.
+- loops was not rerun at the crossings after the vcmi follower was taken out (commit 84639b0).
 - No mismatch samples were run at the crossings (stage1_gain and comparator_offset).
 - With the wider switches, input_switch was not rerun at ff_hot_lv, ss_bcs, ff_wcs and fs_lv_hot, which pass
   with 4 um, and loops was not rerun at ss.

@@ -270,35 +270,36 @@ costs settling time, not distortion.
 
 ## Results
 
-Every figure here is from one whole `signoff run` of `bash .ci/run` on a clean clone of main at commit 6f56824
-(8 cores, 27.2 minutes of wall time), taken from its spec/table.md and spec/values.csv. An earlier run on c7aaa69
-gave the same value in every row. Both configurations gave
-SIGNOFF PASS. Transistor figures are from schematic blocks with the seven drawn stage-1 leaves extracted (C only),
-and the wires between the leaves keep estimated loads. Model figures come from the error model at each corner,
+Every figure here is from one whole `signoff run` of `bash .ci/run` on a clean clone of main at commit 84639b0
+(8 cores, 37.3 minutes of wall time), taken from its spec/table.md and spec/values.csv. signoff/mdac1.toml gave
+SIGNOFF PASS, and signoff/bedra.toml SIGNOFF OPEN with every row met and the array fault open (signoff/pending).
+Transistor figures are from schematic blocks with mdac1 drawn whole and extracted (C only, coupling included),
+except in the loops testbench and the OTA noise deck, where stage 1 is its leaves' own extractions. Model figures come from the error model at each corner,
 with parameters from the model testbench's own block simulations in the same run (doc/model.md).
 
 ### Converter
 
 | Figure | Limit | tt | ss | ss_cold | ff | Source |
 |---|---|---|---|---|---|---|
-| ENOB near Nyquist, 32-point record | at least 8.0 bit | 9.80 | 9.92 | 9.31 | 9.78 | transistors |
-| start-up | at most 20 cycles | 3 | 4 | 5 | 4 | transistors |
-| power at 10 MS/s | at most 5 mW (tt) | 1.65 | | | | transistors |
+| ENOB near Nyquist, 32-point record | at least 8.0 bit | 9.86 | 9.92 | 9.23 | 9.86 | transistors |
+| output common mode, worst stage, from vcm | at most 20 mV | 6.9 | 6.6 | 10.5 | 11.0 | transistors |
+| start-up | at most 20 cycles | 4 | 4 | 5 | 4 | transistors |
+| power at 10 MS/s | at most 5 mW (tt) | 1.66 | | | | transistors |
 | model ENOB, same tone, noise off | | 10.05 | | | | model |
-| model against transistor ENOB | at most 0.5 bit (tt) | 0.25 | | | | model and transistors |
-| SNDR near Nyquist, worst of 40 cases | at least 56 dB | 58.66 | 58.36 | 58.97 | 58.89 | model |
-| SNDR stretch row | at least 58 dB (ss, ss_cold) | | 58.36 | 58.97 | | model |
+| model against transistor ENOB | at most 0.5 bit (tt) | 0.19 | | | | model and transistors |
+| SNDR near Nyquist, worst of 40 cases | at least 56 dB | 58.68 | 58.33 | 59.08 | 58.95 | model |
+| SNDR stretch row | at least 58 dB (ss, ss_cold) | | 58.33 | 59.08 | | model |
 | cases with abs(DNL) at most 0.8 LSB, no missing code | at least 38 of 40 | 40 | 40 | 40 | 40 | model |
 | missing codes, 40 cases | 0 | 0 | 0 | 0 | 0 | model |
-| worst DNL / INL of 40 cases | | -0.69 / 0.58 | -0.66 / 0.65 | -0.66 / 0.61 | -0.53 / 0.54 | model |
-| input-referred noise, total (stage 1) | | 250 (185) uV | 266 (196) uV | 230 (170) uV | 236 (175) uV | model, .noise estimate |
+| worst DNL / INL of 40 cases | | -0.69 / 0.58 | -0.66 / 0.63 | -0.63 / 0.57 | -0.53 / 0.51 | model |
+| input-referred noise, total (stage 1) | | 249 (184) uV | 265 (196) uV | 229 (169) uV | 236 (174) uV | model, .noise estimate |
 
-The power counts vdd, the reference sources and ibias: 1.62 mW from vdd at tt, of which the OTAs take most. The
+The power counts vdd, the reference sources and ibias: 1.63 mW from vdd at tt, of which the OTAs take most. The
 routed correction logic adds an estimated 0.05 mW (the flow's power report at its slow corner with default
-activity, 390 cells), so we put the macro at about 1.71 mW.
+activity, 390 cells), so we put the macro at about 1.72 mW.
 
 The transistor run is noiseless, so it shows quantization, distortion and settling. The model with its noise off
-gives 10.05 bit on the same 32 samples, 0.25 bit above the transistors. With noise on and the mismatch cases, the
+gives 10.05 bit on the same 32 samples, 0.19 bit above the transistors. With noise on and the mismatch cases, the
 model's SNDR falls to 58.4 to 59.0 dB. Its noise estimate is above the hand budget of the sizing section: the
 stage-1 OTA's .noise, held in amplification with its loads, gives 296 to 338 uV of differential output noise (148
 to 169 uV at the input), where the budget took about 99 uV. The total of 230 to 266 uV against 338 uV of
@@ -308,21 +309,22 @@ comes from the flash comparators' offsets (a hand run of the model on the worst 
 gives a median abs(DNL) of 0.001 LSB against 0.172 LSB as drawn), and
 the larger steps from stage 1 (doc/model_dnl_inl.png).
 
-ss_cold converts at 9.31 bit against 9.8 to 9.9 elsewhere. The stage-1 output common mode moves with the residue
-there, because the OTA outputs are not reset while sampling (signoff/pending, output_reset).
+ss_cold converts at 9.23 bit against 9.86 to 9.92 elsewhere. The OTA outputs are now reset while sampling, and the
+stage-1 output common mode no longer moves with the residue (10.5 mV from vcm at worst, 47 mV before), but the ENOB
+at ss_cold did not rise on this record.
 
 ### Stage 1
 
 | Figure | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
-| interstage gain error, worst of 30 mismatch samples | at most 0.3% | 0.118% | 0.148% | 0.158% | 0.127% |
-| residue settling error after 40 ns, of Vref | at most 0.05% | 0.0022% | 0.0015% | 0.0072% | 0.0024% |
-| over-range recovery error, of Vref | at most 0.05% | 0.0010% | 0.0037% | 0.0096% | 0.0025% |
-| input network tracking distortion | at most -65 dBc | -85.1 dBc | -81.1 dBc | -77.5 dBc | -92.6 dBc |
-| loop phase margin, differential / common mode | at least 60 / 45 deg | 79.7 / 135 | 79.7 / 135 | 85.6 / 135 | 79.0 / 136 |
+| interstage gain error, worst of 30 mismatch samples | at most 0.3% | 0.108% | 0.114% | 0.097% | 0.117% |
+| residue settling error after 40 ns, of Vref | at most 0.05% | 0.0037% | 0.0025% | 0.0021% | 0.0035% |
+| over-range recovery error, of Vref | at most 0.05% | 0.0023% | 0.0019% | 0.0028% | 0.0063% |
+| input network tracking distortion | at most -65 dBc | -85.2 dBc | -81.3 dBc | -81.7 dBc | -91.8 dBc |
+| loop phase margin, differential / common mode, worst held case | at least 60 / 45 deg | 72.5 / 137 | 70.8 / 137 | 71.4 / 137 | 68.3 / 138 |
 
-All from transistors. The model testbench's stage-gain runs give mdac1 a nominal gain of 1.9984 to 1.9992 over
-the corners in all three output regions, and a settling time constant of 1.3 to 3.4 ns.
+All from transistors. The model testbench's stage-gain runs give mdac1 a nominal gain of 1.9984 to 1.9993 over
+the corners in all three output regions, and a settling time constant of 1.1 to 3.5 ns.
 
 ### Other blocks
 
@@ -330,10 +332,11 @@ the corners in all three output regions, and a settling time constant of 1.3 to 
 |---|---|---|---|---|---|
 | comparator offset, sigma of 30 samples | at most 20 mV | 8.9 mV | 9.7 mV | 8.6 mV | 8.5 mV |
 | comparator offset, nominal | at most 10 mV | 0.66 mV | 0.34 mV | 0.03 mV | 1.66 mV |
-| stage-2 loop phase margin, differential / common mode | at least 60 / 45 deg | 80.8 / 140 | 81.4 / 138 | 86.7 / 142 | 79.9 / 142 |
-| stages 3 to 8 loop phase margin, differential / common mode | at least 60 / 45 deg | 73.6 / 128 | 74.1 / 128 | 73.3 / 130 | 71.7 / 127 |
-| clock non-overlap | at least 1.0 ns | 1.60 ns | 2.42 ns | 1.96 ns | 1.14 ns |
-| early-phase lead | at least 0.3 ns | 0.72 ns | 1.07 ns | 0.81 ns | 0.51 ns |
+| stage-2 loop phase margin, differential / common mode | at least 60 / 45 deg | 75.5 / 140 | 74.9 / 138 | 74.7 / 141 | 72.8 / 142 |
+| stages 3 to 8 loop phase margin, differential / common mode | at least 60 / 45 deg | 70.5 / 128 | 69.3 / 128 | 61.9 / 129 | 67.7 / 127 |
+| clock non-overlap | at least 1.0 ns | 1.61 ns | 2.43 ns | 1.96 ns | 1.14 ns |
+| amplification window | at least 41.25 ns | 42.58 ns | 41.36 ns | 42.09 ns | 43.29 ns |
+| early-phase lead | at least 0.3 ns | 0.77 ns | 1.14 ns | 0.88 ns | 0.54 ns |
 
 All from transistors. The correction logic passes its Icarus testbench with no failure and no unknown output
 after reset. Through the PDK's stock OpenROAD flow it routes with no violation, and at its slow and fast corners
@@ -343,10 +346,10 @@ In signoff/mdac1.toml the drawn stage-1 leaves are DRC and LVS clean. The drawn 
 0.678 mS (at least 0.45 mS), and the drawn array's Cf against Cs is within 0.0057% with 6.8 fF of summing-node
 wiring (extracted).
 
-mdac1 drawn whole is DRC and LVS clean in the same configuration (`signoff run signoff/mdac1.toml` at ee29bee,
-SIGNOFF PASS). It measures 374 by 315 um (117,673 um2), and its extraction holds 2746 fF of
-wiring capacitance, about 1000 fF of it in the wires between the leaves. Half the difference of its two DAC steps
-at a mid-scale input is 0.0008 to 0.015 mV at the residue over the four corners (at most 0.47 mV, extracted). The
+mdac1 drawn whole is DRC and LVS clean in the same configuration. It measures 391 by 319 um (124,608 um2), and
+its extraction holds 2830 fF of wiring capacitance, about 1000 fF of it in the wires between the leaves. Half the
+difference of its two DAC steps at a mid-scale input is 0.0004 to 0.0037 mV at the residue over the four corners
+(at most 0.47 mV, extracted). The
 extraction puts no capacitance between either summing node and any DAC select, ph_s or ph_sb, and less than
 0.01 fF from ph_a and ph_ab. ph_se and ph_seb, the gates of the top-plate switches inside the switch leaf, couple
 0.25 to 0.32 fF each.
@@ -396,12 +399,12 @@ printed (pm1_deg_code0, pm1_deg_minus_fs and so on). vcmi_drift_mv is the spread
 instant of the clocked run's last three cycles.
 
 The clock generator testbench loads each phase with the gates that it drives in the converter and the wires inside
-the cells, counted from the cell netlists and, for stage 1, from the drawn leaves' extraction. The gate charge per
-um was taken from a transient of one 10/0.13 um device at tt with source and drain at 0.55 V: 1.34 fF/um for nmos
-and 1.07 fF/um for pmos. The loads are fixed capacitors, so they do not follow the corner (about 4% less at ss and
-4% more at ff). The amplification window is read from a phase's rise to its early phase's fall, for ph2 at 55% clk
-duty (stage 1's short phase) and for ph1 at 45%, and the shorter one is held to the 41.25 ns that the stage-1
-testbenches assume.
+the cells, counted from the cell netlists and, for stage 1, from the extraction of mdac1 drawn whole. The gate
+charge per um was taken from a transient of one 10/0.13 um device at tt with source and drain at 0.55 V: 1.34
+fF/um for nmos and 1.07 fF/um for pmos. The loads are fixed capacitors, so they do not follow the corner (about 4%
+less at ss and 4% more at ff). The amplification window is read from a phase's rise to its early phase's fall, for
+ph2 at 55% clk duty (stage 1's short phase) and for ph1 at 45%, and the shorter one is held to the 41.25 ns that
+the stage-1 testbenches assume.
 
 The converter testbench judges start-up against each stage's final output common mode, the mean of its last 8
 cycles. Start-up is the first cycle from which every stage stays within 10 mV of it, so a common mode that still
