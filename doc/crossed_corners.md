@@ -139,11 +139,22 @@ Every loop meets its limit. At the hot and low-supply crossings the worst case (
 stages 3 to 8 under the 70 deg design target, with 64.1 deg at ff_hot_lv. vcmi moves by at most 0.7 mV over the
 last cycle at every crossing. The larger drift figures come from the cycle before it, while vcmi still settles.
 
+After the follower was taken out, loops was run again at each crossing on commit 1260c42 (the cells of the CI run
+on 84639b0), in the same way. Every run finished with no transient fallback, and every loop meets its limit.
+
+| Figure | Limit | ss_cold_hv | ff_hot_lv | ss_bcs | ff_wcs | sf_lv_cold | fs_lv_hot |
+|---|---|---|---|---|---|---|---|
+| loops.pm1_deg / pm2_deg / pm3_deg | at least 60 deg | 78.5 / 80.9 / 76.1 | 66.8 / 70.2 / 64.6 | 67.4 / 71.5 / 65.5 | 74.2 / 78.7 / 73.9 | 69.8 / 75.3 / 71.6 | 68.7 / 72.4 / 66.1 |
+| loops.cm_pm1_deg / cm_pm2_deg / cm_pm3_deg | at least 45 deg | 134 / 136 / 128 | 141 / 147 / 129 | 144 / 146 / 130 | 134 / 136 / 127 | 139 / 142 / 130 | 138 / 142 / 128 |
+| loops.vcmi_drift_mv | | 18.6 | 3.5 | 25.9 | 39.3 | 24.8 | 5.4 |
+| run time | | 455 s | 366 s | 434 s | 399 s | 555 s | 441 s |
+
+Without the follower vcmi still drifts over the last cycles (signoff/pending, vcmi_settling).
+
 ## Not run
 
 - The converter (about 45 minutes a corner) was not run at any crossing, nor with the wider top-plate switches.
 - Apart from loops, nothing here was rerun with the drawn stage-1 leaves or mdac1 drawn whole.
-- loops was not rerun at the crossings after the vcmi follower was taken out (commit 84639b0).
 - No mismatch samples were run at the crossings (stage1_gain and comparator_offset).
 - With the wider switches, input_switch was not rerun at ff_hot_lv, ss_bcs, ff_wcs and fs_lv_hot, which pass
   with 4 um, and loops was not rerun at ss.
