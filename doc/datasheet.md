@@ -350,7 +350,7 @@ mdac1 drawn whole is DRC and LVS clean in the same configuration. It measures 39
 its extraction holds 2830 fF of wiring capacitance, about 1000 fF of it in the wires between the leaves. Half the
 difference of its two DAC steps at a mid-scale input is 0.0004 to 0.0037 mV at the residue over the four corners
 (at most 0.47 mV, extracted). The
-extraction puts no capacitance between either summing node and any DAC select, ph_s or ph_sb, and less than
+extraction at ee29bee (`signoff extract`, read by hand) puts no capacitance between either summing node and any DAC select, ph_s or ph_sb, and less than
 0.01 fF from ph_a and ph_ab. ph_se and ph_seb, the gates of the top-plate switches inside the switch leaf, couple
 0.25 to 0.32 fF each.
 
